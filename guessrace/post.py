@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------
+# post.py  Figures of the race benches from their records
+# ----------------------------------------------------------------------
+"""Run as `python3 -m guessrace.post BENCH` after a deck, in the project's
+root, with SIGNOFF_DIR naming the run folder.  Prints 'name = value'
+lines and exits non-zero when the records are missing or garbled."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import measure, records
+
+RECORD_FILE = "races.txt"
+REFERENCE_VDD = 1.8
+REFERENCE_TEMP = 27.0
+
+
+def bits_of(races):
+    return "".join(measure.response_bit(race.resp, race.resp_b, race.vdda) for race in races)
+
+
+def ordered(selection):
+    return [selection[key] for key in sorted(selection)]
+
+
+def largest_change(first, second):
+    """Largest |delta| change between two sets of the same races, in ps."""
+    if set(first) != set(second):
+        raise records.RecordError("the two conditions hold different races")
+    changes = []
+    for key in first:
+        a, b = first[key], second[key]
+        if not (a.complete and b.complete):
+            return math.inf
+        changes.append(abs(a.delta_ps - b.delta_ps))
+    return max(changes)
+
+
+def mean_abs_delta(selection):
+    leads = [abs(race.delta_ps) for race in selection.values() if race.complete]
+    if not leads:
+        raise records.RecordError("no complete race to average")
+    return float(np.mean(leads))
+
+
+# ----------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------
+
+def function(races, chosen):
+    main = records.select(races, "main")
+    if len(main) != 16:
+        raise records.RecordError(f"function needs 16 races, found {len(main)}")
+    result = measure.function_errors(ordered(main))
+    figures = dict(result)
+    figures["mean_abs_delta_ps"] = mean_abs_delta(main)
+    for index, name in ((2, "chosen_top_lead_ps"), (3, "chosen_bottom_lead_ps")):
+        race = main.get((0, index))
+        figures[name] = race.delta_ps if race and race.complete else 0.0
+    return figures
+
+
+def reliability(races, chosen, vdd, temp):
+    quiet = records.select(races, "quiet")
+    aggressed = records.select(races, "aggressed")
+    half = records.select(races, "half")
+    nominal = records.select(races, "nominal")
+    if not quiet or not aggressed or not half:
+        raise records.RecordError("reliability needs quiet, aggressed and half-step races")
+    if not nominal:
+        if abs(vdd - REFERENCE_VDD) > 1e-9 or abs(temp - REFERENCE_TEMP) > 1e-9:
+            raise records.RecordError("no nominal races away from 1.8 V and 27 C")
+        nominal = quiet
+    if set(quiet) != set(aggressed) or set(quiet) != set(nominal):
+        raise records.RecordError("conditions hold different races")
+    quiet_bits = bits_of(ordered(quiet))
+    return {
+        "flip_percent": measure.flip_percent(bits_of(ordered(nominal)), quiet_bits),
+        "added_flip_percent": measure.flip_percent(quiet_bits, bits_of(ordered(aggressed))),
+        "delta_shift_ps": largest_change(quiet, aggressed),
+        "tol_delta_ps": largest_change(half, {key: aggressed[key] for key in half}),
+        "mean_abs_delta_ps": mean_abs_delta(quiet),
+        "responses": len(quiet),
+    }
+
+
+def hd(races, chosen):
+    quiet = records.select(races, "quiet")
+    instances = sorted({instance for instance, _ in quiet})
+    indices = sorted({index for _, index in quiet})
+    if len(instances) < 2:
+        raise records.RecordError("hd needs two instances or more")
+    if len(quiet) != len(instances) * len(indices):
+        raise records.RecordError("instances hold different challenges")
+    matrix = [bits_of([quiet[(instance, index)] for index in indices]) for instance in instances]
+    return {
+        "hd_percent": measure.mean_pairwise_hd(matrix),
+        "uniformity_percent": measure.uniformity_percent(matrix),
+        "invalid": sum(bits.count("x") for bits in matrix),
+        "mean_abs_delta_ps": mean_abs_delta(quiet),
+    }
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise records.RecordError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("function", "reliability", "hd"):
+        print("usage: python3 -m guessrace.post function|reliability|hd", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        races, chosen = records.read(folder / RECORD_FILE)
+        if bench == "function":
+            figures = function(races, chosen)
+        elif bench == "reliability":
+            figures = reliability(races, chosen, float(environment("SIGNOFF_VDD")),
+                                  float(environment("SIGNOFF_TEMP")))
+        else:
+            figures = hd(races, chosen)
+    except (records.RecordError, ValueError) as error:
+        print(f"{bench} post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
