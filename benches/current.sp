@@ -1,0 +1,46 @@
+current: VDDA current of the IP at ten million responses a second
+* ----------------------------------------------------------------------
+* current.sp  Mean VDDA current at 10 MHz
+* ----------------------------------------------------------------------
+.include $ROOT/cells/gr_core.spice
+.include $ROOT/cells/gr_top.spice
+.include $ROOT/benches/stimulus/current.inc
+
+* ----------------------------------------------------------------------
+* Supply, reference and bias
+* ----------------------------------------------------------------------
+vsup  vsup 0    {vdd}
+vagg  vagg vsup pulse(0 0 0 200p 200p 4.9545n 10.309n)
+rsup  vagg vdda 1
+
+* the IP alone is metered, its bias branch included
+vmeter vdda vdda_ip 0
+
+vref  vref_source 0 1.0
+rref  vref_source vref 10k
+ibias vdda_ip ibias 10u
+
+* ----------------------------------------------------------------------
+* Device and its loads
+* ----------------------------------------------------------------------
+xdut vdda_ip 0 vref ibias launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp resp_b gr_top
+xload_t 0 resp   0 0 vdda vdda load_t sky130_fd_sc_hd__dfxtp_1
+xload_b 0 resp_b 0 0 vdda vdda load_b sky130_fd_sc_hd__dfxtp_1
+
+* KLU gives the same transient about a fifth faster (it is never used
+* for .noise, which it breaks).
+.options klu
+
+.control
+set num_threads=1
+save i(vmeter) v(xdut.vreg) v(resp) v(resp_b)
+
+* two responses to settle, then sixteen averaged
+tran 10p 1.82u 0 1n
+meas tran idd avg i(vmeter) from=220n to=1820n
+meas tran vreg_min min v(xdut.vreg) from=220n to=1820n
+let idd_ua = idd * 1e6
+echo "idd_ua = $&idd_ua"
+echo "vreg_min_v = $&vreg_min"
+.endc
+.end

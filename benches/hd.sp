@@ -1,0 +1,133 @@
+hd: eight instances on shared drivers, 16 challenges
+* ----------------------------------------------------------------------
+* hd.sp  Eight instances, inter-instance Hamming distance
+* ----------------------------------------------------------------------
+.include $ROOT/cells/gr_core.spice
+.include $ROOT/cells/gr_top.spice
+.include $ROOT/benches/stimulus/hd.inc
+
+* ----------------------------------------------------------------------
+* Supply, reference and bias
+* ----------------------------------------------------------------------
+vsup  vsup 0    {vdd}
+vagg  vagg vsup pulse(0 0 0 200p 200p 4.9545n 10.309n)
+rsup  vagg vdda 1
+vref  vref_source 0 1.0
+
+* ----------------------------------------------------------------------
+* Eight dies, each with its own reference branch and register inputs
+* ----------------------------------------------------------------------
+* A kit buf_1 input stands in for each register D pin, as in the
+* reliability bench.
+rref0 vref_source vref0 10k
+ibias0 vdda ibias0 10u
+xdut0 vdda 0 vref0 ibias0 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp0 resp_b0 gr_top
+xload_t0 resp0   0 0 vdda vdda load_t0 sky130_fd_sc_hd__buf_1
+xload_b0 resp_b0 0 0 vdda vdda load_b0 sky130_fd_sc_hd__buf_1
+
+rref1 vref_source vref1 10k
+ibias1 vdda ibias1 10u
+xdut1 vdda 0 vref1 ibias1 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp1 resp_b1 gr_top
+xload_t1 resp1   0 0 vdda vdda load_t1 sky130_fd_sc_hd__buf_1
+xload_b1 resp_b1 0 0 vdda vdda load_b1 sky130_fd_sc_hd__buf_1
+
+rref2 vref_source vref2 10k
+ibias2 vdda ibias2 10u
+xdut2 vdda 0 vref2 ibias2 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp2 resp_b2 gr_top
+xload_t2 resp2   0 0 vdda vdda load_t2 sky130_fd_sc_hd__buf_1
+xload_b2 resp_b2 0 0 vdda vdda load_b2 sky130_fd_sc_hd__buf_1
+
+rref3 vref_source vref3 10k
+ibias3 vdda ibias3 10u
+xdut3 vdda 0 vref3 ibias3 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp3 resp_b3 gr_top
+xload_t3 resp3   0 0 vdda vdda load_t3 sky130_fd_sc_hd__buf_1
+xload_b3 resp_b3 0 0 vdda vdda load_b3 sky130_fd_sc_hd__buf_1
+
+rref4 vref_source vref4 10k
+ibias4 vdda ibias4 10u
+xdut4 vdda 0 vref4 ibias4 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp4 resp_b4 gr_top
+xload_t4 resp4   0 0 vdda vdda load_t4 sky130_fd_sc_hd__buf_1
+xload_b4 resp_b4 0 0 vdda vdda load_b4 sky130_fd_sc_hd__buf_1
+
+rref5 vref_source vref5 10k
+ibias5 vdda ibias5 10u
+xdut5 vdda 0 vref5 ibias5 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp5 resp_b5 gr_top
+xload_t5 resp5   0 0 vdda vdda load_t5 sky130_fd_sc_hd__buf_1
+xload_b5 resp_b5 0 0 vdda vdda load_b5 sky130_fd_sc_hd__buf_1
+
+rref6 vref_source vref6 10k
+ibias6 vdda ibias6 10u
+xdut6 vdda 0 vref6 ibias6 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp6 resp_b6 gr_top
+xload_t6 resp6   0 0 vdda vdda load_t6 sky130_fd_sc_hd__buf_1
+xload_b6 resp_b6 0 0 vdda vdda load_b6 sky130_fd_sc_hd__buf_1
+
+rref7 vref_source vref7 10k
+ibias7 vdda ibias7 10u
+xdut7 vdda 0 vref7 ibias7 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp7 resp_b7 gr_top
+xload_t7 resp7   0 0 vdda vdda load_t7 sky130_fd_sc_hd__buf_1
+xload_b7 resp_b7 0 0 vdda vdda load_b7 sky130_fd_sc_hd__buf_1
+
+* KLU gives the same transient about a fifth faster (it is never used
+* for .noise, which it breaks).
+.options klu
+
+.control
+set num_threads=1
+echo "# hd races" > races.txt
+* No step pacer here, because this is the longest run of CI, and a
+* step error of a few ps can only move a race within a few ps of a tie,
+* which is a coin toss for the Hamming distance anyway.
+save v(vdda) v(xdut0.vreg) v(resp0) v(resp_b0) v(xdut0.xcore.t16) v(xdut0.xcore.b16) v(xdut1.vreg) v(resp1) v(resp_b1) v(xdut1.xcore.t16) v(xdut1.xcore.b16) v(xdut2.vreg) v(resp2) v(resp_b2) v(xdut2.xcore.t16) v(xdut2.xcore.b16) v(xdut3.vreg) v(resp3) v(resp_b3) v(xdut3.xcore.t16) v(xdut3.xcore.b16) v(xdut4.vreg) v(resp4) v(resp_b4) v(xdut4.xcore.t16) v(xdut4.xcore.b16) v(xdut5.vreg) v(resp5) v(resp_b5) v(xdut5.xcore.t16) v(xdut5.xcore.b16) v(xdut6.vreg) v(resp6) v(resp_b6) v(xdut6.xcore.t16) v(xdut6.xcore.b16) v(xdut7.vreg) v(resp7) v(resp_b7) v(xdut7.xcore.t16) v(xdut7.xcore.b16)
+tran 10p 1.62u 0 1n
+
+let i = 0
+while i < 8
+  let r = 0
+  while r < 16
+    let tl = 20e-9 + r * 100e-9
+    let te = tl + 20e-9
+    let tc = tl + 50e-9
+    meas tran vr find v(xdut{$&i}.vreg) at=$&tl
+    let vth = vr / 2
+    * crossings relative to the launch, because meas keeps seven digits
+    let top_rel = -1
+    let bottom_rel = -1
+    let lead_s = 0
+    meas tran top_rel trig at=$&tl targ v(xdut{$&i}.xcore.t16) val=$&vth cross=1 td=$&tl
+    meas tran bottom_rel trig at=$&tl targ v(xdut{$&i}.xcore.b16) val=$&vth cross=1 td=$&tl
+    let ts = te
+    let top_ns = -1
+    let bottom_ns = -1
+    let lead = 0
+    if top_rel > 0
+      if top_rel < 20e-9
+        let top_ns = top_rel * 1e9
+      end
+    end
+    if bottom_rel > 0
+      if bottom_rel < 20e-9
+        let bottom_ns = bottom_rel * 1e9
+      end
+    end
+    if top_ns > 0
+      if bottom_ns > 0
+        meas tran lead_s trig v(xdut{$&i}.xcore.t16) val=$&vth cross=1 td=$&tl targ v(xdut{$&i}.xcore.b16) val=$&vth cross=1 td=$&tl
+        let lead = lead_s * 1e15
+        let ts = tl + top_rel + 3e-9
+        if bottom_rel > top_rel
+          let ts = tl + bottom_rel + 3e-9
+        end
+      end
+    end
+    meas tran vd find v(vdda) at=$&tc
+    meas tran rc find v(resp{$&i}) at=$&tc
+    meas tran rbc find v(resp_b{$&i}) at=$&tc
+    meas tran rs find v(resp{$&i}) at=$&ts
+    meas tran rbs find v(resp_b{$&i}) at=$&ts
+    echo "race quiet $&i $&r $&top_ns $&bottom_ns $&lead $&vth $&vd $&rc $&rbc $&rs $&rbs" >> races.txt
+    let r = r + 1
+  end
+  let i = i + 1
+end
+.endc
+.end

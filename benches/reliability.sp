@@ -1,0 +1,203 @@
+reliability: flips against 1.8 V 27 C and under the rail aggressor
+* ----------------------------------------------------------------------
+* reliability.sp  Flips at the corner and under the aggressor
+* ----------------------------------------------------------------------
+.include $ROOT/cells/gr_core.spice
+.include $ROOT/cells/gr_top.spice
+.include $ROOT/benches/stimulus/reliability.inc
+
+* ----------------------------------------------------------------------
+* Supply and aggressor
+* ----------------------------------------------------------------------
+* The aggressor is present in every condition, at zero amplitude when
+* quiet, so that all conditions share its breakpoints. Each sample
+* starts it at its own phase because 97 MHz repeats every ten responses.
+.param amplitude = 0
+.param phase     = {aunif(0.5, 0.5)}
+vsup  vsup 0    {vdd}
+vagg  vagg vsup pulse({-amplitude/2} {amplitude/2} {phase*10.309n} 200p 200p 4.9545n 10.309n)
+rsup  vagg vdda 1
+
+vref  vref_source 0 1.0
+rref  vref_source vref 10k
+ibias vdda ibias 10u
+
+* ----------------------------------------------------------------------
+* Device and its loads
+* ----------------------------------------------------------------------
+xdut vdda 0 vref ibias launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp resp_b gr_top
+
+* response register inputs
+* A kit buf_1 input stands in for the register's D pin (2.3 fF against
+* 1.7 fF). RESP is driven after the decision, and the 48 devices of two
+* flip-flops would cost a tenth of every time point.
+xload_t resp   0 0 vdda vdda load_t sky130_fd_sc_hd__buf_1
+xload_b resp_b 0 0 vdda vdda load_b sky130_fd_sc_hd__buf_1
+
+* temperature read-back
+btemp temperature 0 v = temper
+rtemp temperature 0 1meg
+
+* ----------------------------------------------------------------------
+* Step pacer
+* ----------------------------------------------------------------------
+* A sine on an isolated node holds the step near 5 ps through each race
+* and leaves the rest of the period to the truncation-error control.
+* Its frequency and window are set from a calibration response below,
+* 32 cycles a race, so that slow corners with slow edges take fewer.
+.param pace_ghz    = 12
+.param race_window = 5n
+vwin  win 0 pulse(0 1 19.8n 20p 20p {race_window} 100n)
+bpace pace 0 v = v(win) * sin({6.2831853e9 * pace_ghz} * time)
+cpace pace 0 1p
+
+* KLU gives the same transient about a fifth faster (it is never used
+* for .noise, which it breaks).
+.options klu
+
+.control
+set num_threads=1
+echo "# reliability races" > races.txt
+
+* Loop vectors are made before the first analysis, because a vector
+* made after one is lost at the next.
+let condition = 0
+let count = 32
+let run = 1
+let pacer = 12
+let pacer_half = 24
+let window = 5e-9
+
+* race window and pacer from one quiet response
+* The window ends 0.25 ns after the later arbiter input plus 5%. That
+* also covers the nominal condition, whose race is within 7% of the
+* corner's (slower at ff_hot, faster at ss_cold).
+save v(xdut.vreg) v(xdut.xcore.t16) v(xdut.xcore.b16)
+tran 10p 30n 0 1n
+meas tran vr find v(xdut.vreg) at=20n
+let vth = vr / 2
+let race_end = 4.6e-9
+let race_t = -1
+let race_b = -1
+meas tran race_t trig at=20n targ v(xdut.xcore.t16) val=$&vth cross=1 td=20n
+meas tran race_b trig at=20n targ v(xdut.xcore.b16) val=$&vth cross=1 td=20n
+if race_t > 0
+  if race_b > 0
+    let race_end = race_t
+    if race_b > race_t
+      let race_end = race_b
+    end
+  end
+end
+let window = 1.05 * race_end + 0.45e-9
+let pacer = 32e-9 / race_end
+let pacer_half = 2 * pacer
+alterparam race_window = $&window
+alterparam pace_ghz = $&pacer
+echo "# race window $&window s, pacer $&pacer GHz" >> races.txt
+
+* aggressed, half tolerance, quiet, nominal
+* The half-tolerance races double the pacer and halve reltol. A reset
+* restores the netlist's options, so reltol is set after it.
+while condition < 4
+  let count = 32
+  let run = 1
+  if condition = 0
+    set name = aggressed
+    alterparam amplitude = 0.05
+    reset
+  end
+  if condition = 1
+    set name = half
+    let count = 2
+    alterparam pace_ghz = $&pacer_half
+    reset
+    option reltol=5e-5
+  end
+  if condition = 2
+    set name = quiet
+    alterparam pace_ghz = $&pacer
+    alterparam amplitude = 0
+    reset
+  end
+  if condition = 3
+    set name = nominal
+    let run = 0
+    if abs($corner_vdd - 1.8) > 1e-6
+      let run = 1
+    end
+    if abs($corner_temp - 27) > 1e-6
+      let run = 1
+    end
+    if run = 1
+      alterparam vdd = 1.8
+      reset
+      option temp=27
+    end
+  end
+
+  if run = 1
+    * a reset clears the save list, and every node would then be kept
+    let stop = 20e-9 + count * 100e-9
+    save v(xdut.vreg) v(vdda) v(resp) v(resp_b) v(xdut.xcore.t16) v(xdut.xcore.b16) v(temperature) v(vsup)
+    tran 10p $&stop 0 1n
+    if condition = 0
+      let value = v(vsup)[0]
+      set corner_vdd = $&value
+      let value = v(temperature)[0]
+      set corner_temp = $&value
+    end
+    let value = v(temperature)[0]
+    let supply = v(vsup)[0]
+    echo "# $name at $&supply V and $&value C" >> races.txt
+
+    let r = 0
+    while r < count
+      let tl = 20e-9 + r * 100e-9
+      let te = tl + 20e-9
+      let tc = tl + 50e-9
+      meas tran vr find v(xdut.vreg) at=$&tl
+      let vth = vr / 2
+      * crossings relative to the launch, because meas keeps seven digits
+      let top_rel = -1
+      let bottom_rel = -1
+      let lead_s = 0
+      meas tran top_rel trig at=$&tl targ v(xdut.xcore.t16) val=$&vth cross=1 td=$&tl
+      meas tran bottom_rel trig at=$&tl targ v(xdut.xcore.b16) val=$&vth cross=1 td=$&tl
+      let ts = te
+      let top_ns = -1
+      let bottom_ns = -1
+      let lead = 0
+      if top_rel > 0
+        if top_rel < 20e-9
+          let top_ns = top_rel * 1e9
+        end
+      end
+      if bottom_rel > 0
+        if bottom_rel < 20e-9
+          let bottom_ns = bottom_rel * 1e9
+        end
+      end
+      if top_ns > 0
+        if bottom_ns > 0
+          meas tran lead_s trig v(xdut.xcore.t16) val=$&vth cross=1 td=$&tl targ v(xdut.xcore.b16) val=$&vth cross=1 td=$&tl
+          let lead = lead_s * 1e15
+          let ts = tl + top_rel + 3e-9
+          if bottom_rel > top_rel
+            let ts = tl + bottom_rel + 3e-9
+          end
+        end
+      end
+      meas tran vd find v(vdda) at=$&tc
+      meas tran rc find v(resp) at=$&tc
+      meas tran rbc find v(resp_b) at=$&tc
+      meas tran rs find v(resp) at=$&ts
+      meas tran rbs find v(resp_b) at=$&ts
+      echo "race $name 0 $&r $&top_ns $&bottom_ns $&lead $&vth $&vd $&rc $&rbc $&rs $&rbs" >> races.txt
+      let r = r + 1
+    end
+  end
+  let condition = condition + 1
+end
+.endc
+.end
