@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------
+# Makefile  Build, test and sign-off targets of guess-race
+# ----------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists check-generated tables pytest signoff test main control
+
+all: netlists
+
+# generated netlists and stimulus
+netlists:
+	$(PYTHON) design/gen_core.py
+	$(PYTHON) -m guessrace.stimulus
+
+# the committed copies must be what the generators type out
+check-generated: netlists
+	git diff --exit-code -- cells/gr_core.spice benches/stimulus
+
+# device and stage tables for sizing, about six minutes
+tables:
+	$(PYTHON) design/characterise.py
+	$(PYTHON) design/stage_table.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: check-generated pytest signoff
+
+# whole circuit at tt, 16 challenges, printing its responses
+main:
+	signoff sim signoff/guess-race.toml function --corner tt
+	@for run in build/signoff/guess-race.sim.function/spec/function/tt_sample_*; do \
+	  echo "== $$run"; grep -v '^#' $$run/races.txt; cat $$run/post.log; \
+	done
+
+# aggressor at zero amplitude in both runs, recorded outside CI
+control:
+	signoff sim signoff/guess-race.toml reliability --corner tt --at aggressor=0

@@ -1,0 +1,81 @@
+<!-- ---------------------------------------------------------------------
+     README.md  guess-race arbiter PUF on SKY130
+     --------------------------------------------------------------------- -->
+
+# guess-race
+
+guess-race is an arbiter physical unclonable function for SKY130, a hard
+identity block for processor dies. A rising LAUNCH edge enters two
+nominally equal delay paths, sixteen switch-box stages pass or swap them
+under a 16-bit challenge, and a NAND latch decides which edge came first.
+RESP is 1 when the top path wins. Every block of the race runs on a 1.4 V
+rail (VREG) made by an on-chip regulator from the 1.8 V rail, so the
+processor's noise on VDDA reaches the race only through the regulator.
+
+```
+ VDDA 1.8 V ──┬──────────────────────────────────────────────────────────┐
+ VREF, IBIAS ─┤ gr_ldo ── VREG 1.4 V ──┬─────────────┬─────────────┐       │
+ LAUNCH ──────┼─> gr_launch ─ t/b ─> gr_stage x16 ─ t/b ─> gr_arbiter ─ q/q_b ─> gr_rspup ─> RESP, RESP_B
+ C[15:0] ─────┼────────────────────────^ one bit a stage                        (VDDA levels)
+              └── gr_core = gr_launch + 16 gr_stage + gr_arbiter
+```
+
+## 1. Results
+
+Every figure below comes from the schematic (transistors with estimated
+wire loads), because the core is not drawn yet. Each was made by the
+`signoff sim` run named in the last column, with the fixed seeds that
+signoff sets. A figure marked "not met" is listed in signoff/pending.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt | 0 errors | 0 errors, 2 samples | `signoff sim signoff/guess-race.toml function --corner tt` |
+| function_corners | 0 errors | 0 at tt, ss_cold and ff_hot, 2 samples each | `... function --corner ss_cold` and `--corner ff_hot` |
+| flip_rate | 6% or less | TT_FLIP | `... reliability --corner tt`, `ss_cold`, `ff_hot` (8 samples) |
+| added_flip | 2% or less | TT_ADDED | same runs |
+| added_flip_stretch | 1% or less | same figure | same runs |
+| sigma (path difference) | no limit | 54.1 ps tt (64 samples), 77.3 ps ss_cold, 28.8 ps ff_hot (32) | `... path_mismatch --corner X` |
+| skew, schematic | 0.25 sigma | 0 ps at every corner | `... path_skew --corner X` |
+| arbiter_resolve | 3 ns or less | 0.27 ns tt, 0.45 ns ss_cold, 0.19 ns ff_hot | `... arbiter --corner X` |
+| arbiter_offset (own row) | 4 ps sigma | 1.17 ps tt, 1.62 ps ss_cold, 0.91 ps ff_hot (16 samples) | `... arbiter_offset --corner X` |
+| supply_current | 180 uA or less | 54.1 uA, 2 samples | `... current --corner tt` |
+| ldo_stability | 45 deg or more | 69.9 tt, 61.7 ss_cold, 79.5 ff_hot | `... ldo_loop --corner X` |
+| ldo_startup | 10 us or less | 0.81 tt, 0.91 ss_cold, 0.74 ff_hot | `... ldo_startup --corner X` |
+| hd_inter | 42% to 58% | HD_FIG | `... hd --corner tt` |
+| reliability_numerics (own row) | 0.01 ps | not met, up to RELNUM ps | reliability runs above |
+
+The model, the logic, the drawn core and the planted faults are not built
+yet, and their rows stand in signoff/pending.
+
+## 2. Use
+
+The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with numpy and pytest, and `signoff`, the sign-off command installed on
+the design machines. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that everything that failed is listed
+in signoff/pending.
+
+The whole circuit at tt, printing its 16 responses:
+
+    make main
+
+The tests, which CI runs (pytest, then `signoff run` on each configuration
+in signoff/):
+
+    make test
+
+`.ci/run` installs what the tests need and runs `make test`. `make
+tables` regenerates the sizing tables in design/tables, and `make
+control` runs the reliability bench with the aggressor at zero amplitude.
+
+## 3. Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit a block. gr_core.spice is typed out by design/gen_core.py |
+| benches/ | ngspice decks, one a bench. benches/stimulus/ is typed out by guessrace/stimulus.py |
+| guessrace/ | Race records, Hamming distance, uniformity, flip rate and function errors |
+| design/ | Device, stage and regulator sizing scripts, and the tables they write |
+| signoff/ | Configuration, the locked limits and the list of open items |
+| tests/ | pytest cases, with their inputs in tests/cases/ |
+| doc/ | Design review table and design notes |
