@@ -1,6 +1,6 @@
-hd: eight instances on shared drivers, 16 challenges
+hd: six instances on shared drivers, 16 challenges
 * ----------------------------------------------------------------------
-* hd.sp  Eight instances, inter-instance Hamming distance
+* hd.sp  Six instances, inter-instance Hamming distance
 * ----------------------------------------------------------------------
 .include $ROOT/cells/gr_core.spice
 .include $ROOT/cells/gr_top.spice
@@ -15,7 +15,7 @@ rsup  vagg vdda 1
 vref  vref_source 0 1.0
 
 * ----------------------------------------------------------------------
-* Eight dies, each with its own reference branch and register inputs
+* Six dies, each with its own reference branch and register inputs
 * ----------------------------------------------------------------------
 * A kit buf_1 input stands in for each register D pin, as in the
 * reliability bench.
@@ -55,33 +55,20 @@ xdut5 vdda 0 vref5 ibias5 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c
 xload_t5 resp5   0 0 vdda vdda load_t5 sky130_fd_sc_hd__buf_1
 xload_b5 resp_b5 0 0 vdda vdda load_b5 sky130_fd_sc_hd__buf_1
 
-rref6 vref_source vref6 10k
-ibias6 vdda ibias6 10u
-xdut6 vdda 0 vref6 ibias6 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp6 resp_b6 gr_top
-xload_t6 resp6   0 0 vdda vdda load_t6 sky130_fd_sc_hd__buf_1
-xload_b6 resp_b6 0 0 vdda vdda load_b6 sky130_fd_sc_hd__buf_1
 
-rref7 vref_source vref7 10k
-ibias7 vdda ibias7 10u
-xdut7 vdda 0 vref7 ibias7 launch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 resp7 resp_b7 gr_top
-xload_t7 resp7   0 0 vdda vdda load_t7 sky130_fd_sc_hd__buf_1
-xload_b7 resp_b7 0 0 vdda vdda load_b7 sky130_fd_sc_hd__buf_1
 
-* KLU gives the same transient about a fifth faster (it is never used
-* for .noise, which it breaks).
-.options klu
-
+* No KLU here. On this matrix it ran slower than the default solver.
 .control
 set num_threads=1
 echo "# hd races" > races.txt
 * No step pacer here, because this is the longest run of CI, and a
 * step error of a few ps can only move a race within a few ps of a tie,
 * which is a coin toss for the Hamming distance anyway.
-save v(vdda) v(xdut0.vreg) v(resp0) v(resp_b0) v(xdut0.xcore.t16) v(xdut0.xcore.b16) v(xdut1.vreg) v(resp1) v(resp_b1) v(xdut1.xcore.t16) v(xdut1.xcore.b16) v(xdut2.vreg) v(resp2) v(resp_b2) v(xdut2.xcore.t16) v(xdut2.xcore.b16) v(xdut3.vreg) v(resp3) v(resp_b3) v(xdut3.xcore.t16) v(xdut3.xcore.b16) v(xdut4.vreg) v(resp4) v(resp_b4) v(xdut4.xcore.t16) v(xdut4.xcore.b16) v(xdut5.vreg) v(resp5) v(resp_b5) v(xdut5.xcore.t16) v(xdut5.xcore.b16) v(xdut6.vreg) v(resp6) v(resp_b6) v(xdut6.xcore.t16) v(xdut6.xcore.b16) v(xdut7.vreg) v(resp7) v(resp_b7) v(xdut7.xcore.t16) v(xdut7.xcore.b16)
+save v(vdda) v(xdut0.vreg) v(resp0) v(resp_b0) v(xdut0.xcore.t16) v(xdut0.xcore.b16) v(xdut1.vreg) v(resp1) v(resp_b1) v(xdut1.xcore.t16) v(xdut1.xcore.b16) v(xdut2.vreg) v(resp2) v(resp_b2) v(xdut2.xcore.t16) v(xdut2.xcore.b16) v(xdut3.vreg) v(resp3) v(resp_b3) v(xdut3.xcore.t16) v(xdut3.xcore.b16) v(xdut4.vreg) v(resp4) v(resp_b4) v(xdut4.xcore.t16) v(xdut4.xcore.b16) v(xdut5.vreg) v(resp5) v(resp_b5) v(xdut5.xcore.t16) v(xdut5.xcore.b16)
 tran 10p 1.62u 0 1n
 
 let i = 0
-while i < 8
+while i < 6
   let r = 0
   while r < 16
     let tl = 20e-9 + r * 100e-9

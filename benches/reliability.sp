@@ -12,11 +12,16 @@ reliability: flips against 1.8 V 27 C and under the rail aggressor
 * The aggressor is present in every condition, at zero amplitude when
 * quiet, so that all conditions share its breakpoints. Each sample
 * starts it at its own phase because 97 MHz repeats every ten responses.
+* The aggressed swing is read back through vswing, and aggressor = 0
+* gives the zero-amplitude control (make control).
 .param amplitude = 0
+.param aggressor = 0.05
 .param phase     = {aunif(0.5, 0.5)}
-vsup  vsup 0    {vdd}
-vagg  vagg vsup pulse({-amplitude/2} {amplitude/2} {phase*10.309n} 200p 200p 4.9545n 10.309n)
-rsup  vagg vdda 1
+vsup   vsup 0    {vdd}
+vagg   vagg vsup pulse({-amplitude/2} {amplitude/2} {phase*10.309n} 200p 200p 4.9545n 10.309n)
+rsup   vagg vdda 1
+vswing swing_level 0 {aggressor}
+rswing swing_level 0 1meg
 
 vref  vref_source 0 1.0
 rref  vref_source vref 10k
@@ -66,14 +71,16 @@ let count = 32
 let run = 1
 let pacer = 12
 let pacer_half = 24
+let swing = 0.05
 let window = 5e-9
 
 * race window and pacer from one quiet response
 * The window ends 0.25 ns after the later arbiter input plus 5%. That
 * also covers the nominal condition, whose race is within 7% of the
 * corner's (slower at ff_hot, faster at ss_cold).
-save v(xdut.vreg) v(xdut.xcore.t16) v(xdut.xcore.b16)
+save v(xdut.vreg) v(xdut.xcore.t16) v(xdut.xcore.b16) v(swing_level)
 tran 10p 30n 0 1n
+let swing = v(swing_level)[0]
 meas tran vr find v(xdut.vreg) at=20n
 let vth = vr / 2
 let race_end = 4.6e-9
@@ -94,7 +101,7 @@ let pacer = 32e-9 / race_end
 let pacer_half = 2 * pacer
 alterparam race_window = $&window
 alterparam pace_ghz = $&pacer
-echo "# race window $&window s, pacer $&pacer GHz" >> races.txt
+echo "# race window $&window s, pacer $&pacer GHz, aggressor $&swing V" >> races.txt
 
 * aggressed, half tolerance, quiet, nominal
 * The half-tolerance races double the pacer and halve reltol. A reset
@@ -104,7 +111,7 @@ while condition < 4
   let run = 1
   if condition = 0
     set name = aggressed
-    alterparam amplitude = 0.05
+    alterparam amplitude = $&swing
     reset
   end
   if condition = 1

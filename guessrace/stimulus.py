@@ -108,7 +108,7 @@ def include_text(bench):
     lines += [f"* {index:2d} {challenge}" for index, challenge in enumerate(sequence)]
     lines += ["", launch_source(len(sequence))]
     lines += [stage_source(stage, sequence) for stage in range(STAGES)]
-    # the hd deck's eight instances share one set of drivers
+    # the hd deck's six instances share one set of drivers
     launch_cell, stage_cell = ("buf_4", "buf_2") if bench == "hd" else ("buf_2", "buf_1")
     lines += [
         "",

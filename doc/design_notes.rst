@@ -1,0 +1,303 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst  Design notes, failures and measured costs
+.. ----------------------------------------------------------------------
+
+=========================
+guess-race design notes
+=========================
+
+1. Design
+=========
+
+The race runs on VREG, 1.4 V from gr_ldo. The challenge selects and the
+launch edge arrive at VDDA levels and are re-driven by inverters on VREG
+inside gr_launch and each gr_stage. Both paths switch on every edge, so the
+race draws the same charge whichever path wins. Every block is a
+first-cut schematic with estimated wire loads.
+
+The blocks were sized from the generated tables in design/tables, as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Block
+     - Sizes
+     - Measured (schematic, tt unless named)
+   * - gr_ldo
+     - NMOS pair 15/0.5, PMOS mirror 3.5/0.15, pass device 10/0.15,
+       tail three units of 8.5/1.0 from 10 uA, divider of seven
+       res_high_po units, ten 50/10 MOS capacitors (39 pF)
+     - VREG 1.406 V idle, 1.389 V at 50 uA. Phase margin 69.9 deg
+       (61.7 at ss_cold). Start-up 0.81 us. OTA gain about 12.7
+   * - gr_launch
+     - input inverter 1.26/2.52, split 2.52/5.04, buffers 1.68/3.36
+       then 3.36/6.72
+     - LAUNCH to the path inputs 176 ps (235 ps at ss_cold), split
+       mismatch sigma about 3.1 ps
+   * - gr_stage
+     - TG NMOS 0.42/0.15, TG PMOS 0.84/0.15, output inverter
+       1.26/1.89, select inverters near minimum
+     - 159 ps a stage, race 2.5 ns (3.6 ns at ss_cold)
+   * - gr_arbiter
+     - input NMOS 3.0 next to the output, foot NMOS 3.0, input PMOS
+       0.42, feedback PMOS 1.5
+     - resolves a 5 ps lead in 0.27 ns (0.45 ns at ss_cold), offset
+       sigma 1.17 ps (1.62 ps at ss_cold), 5.3 fF an input
+   * - gr_rspup
+     - two identical cross-coupled shifters with long PMOS loads
+     - under 1 nA from VDDA in every latch state at tt (132 nA of
+       leakage at ff_hot)
+
+The path-difference sigma at the arbiter inputs is 54.1 ps at tt, from
+64 samples of path_mismatch, where the plan expected 12 to 20 ps. The
+plan's figure took the stage delay as 70 to 90 ps, and the kit's mismatch
+acts on slower edges here. A larger sigma makes the responses more
+reliable, so no change was made for it.
+
+2. Race benches
+===============
+
+A race delta must be known to a few hundredths of a ps, because the
+aggressor moves it by 0.01 to 0.16 ps. The following was found on the
+whole circuit and on the core alone, and the race benches are built
+around it.
+
+- With only the truncation-error control, ngspice takes 50 to 70 ps
+  steps across a 40 ps edge, and a delta at reltol = 1e-4 was 2.2 ps off
+  the converged figure. Tighter reltol and trtol = 1 did not fix it.
+- A hard 2 ps maximum step converges the delta to 0.003 ps, but over a
+  whole 100 ns period it costs fifty times the points.
+- Breakpoints every 2 ps from a PWL source gave 2.8 times the points of
+  a 2 ps cap and an error of 0.017 ps, because each breakpoint drops the
+  integration order.
+- A sine on an isolated node, gated by a PULSE window around each race,
+  limits the step through its own truncation error only inside the
+  window (the step pacer). At 32 GHz it came within 0.0014 ps of the
+  converged delta on the first race.
+- meas results keep seven digits, so a crossing at 3 us is known to
+  1 ps only. Crossings are measured relative to the launch (trig at=)
+  and the delta by trig and targ, which keeps full precision. echo
+  prints six digits, so deltas are written in fs.
+- A reset restores the netlist's options and clears the save list. The
+  half-tolerance reltol is set after the reset, and save is given
+  before every transient, because a run that kept every node grew to
+  2.5 GB.
+- KLU gives the same deltas (within 5 fs) about a fifth faster. It is
+  used in every transient bench and never for .noise.
+
+The pacer runs at 32 cycles a race, set from a calibration response at
+the start of each reliability run (about 12 GHz at tt, 8 GHz at ss_cold
+and 16 GHz at ff_hot), and its window ends 0.25 ns after the race plus
+5%. The quiet and aggressed runs share the pacer, so most of its error
+cancels in the figure that matters, the change of a delta under the
+aggressor. That change was compared with a 32 GHz run on five races.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pacer
+     - Largest error of the aggressor's delta change (tt)
+     - Largest error of the delta itself (tt)
+   * - 8 GHz
+     - 216 fs
+     - 461 fs
+   * - 12 GHz
+     - 87 fs
+     - 121 fs
+   * - 16 GHz
+     - 17 fs
+     - 111 fs
+   * - 24 GHz
+     - 18 fs
+     - 27 fs
+
+At ss_cold, 11 GHz gave 76 fs and 16 GHz 47 fs against 32 GHz. A
+numerical error e flips a share of about 0.8 e / sigma of the responses,
+so 87 fs at tt (sigma 54 ps) gives about 0.13%, within the plan's 0.2%
+share for numerics. At ss_cold the rule gives 8 GHz, and the
+half-tolerance repeat moved a delta by up to 0.42 ps there, which bounds
+the share at about 0.4% (sigma 77 ps), over the plan's 0.2%. Such flips
+can only add to the measured added flip rate, which was 0% at every
+corner. The function bench judges only races led by 20 ps or more and
+uses 8 GHz. The hd bench runs without a pacer, because a numerical
+error of a few ps can only move a race within a few ps of a tie.
+
+3. CPU time
+===========
+
+The CPU time below is the user time of the `signoff sim` command that
+ran each bench at the corner named, over all of its samples, measured
+with /usr/bin/time on this machine's eight cores. A run is one sample at
+one corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU a run
+     - CPU in CI
+     - Measured by
+   * - function
+     - 2 at each corner
+     - 100 to 130 s
+     - 12 min
+     - function at tt, ss_cold, ff_hot (265, 223 and 197 s)
+   * - hd
+     - 2 at tt
+     - 823 s
+     - 27 min
+     - hd at tt (1646 s)
+   * - reliability
+     - 8 at each corner
+     - 387 s tt, 689 s ss_cold, 539 s ff_hot
+     - 215 min
+     - make control at tt (3093 s), reliability at ss_cold (5516 s) and
+       ff_hot (4313 s)
+   * - path_mismatch
+     - 64 at tt, 32 at each extreme
+     - about 10 s
+     - 21 min
+     - path_mismatch at tt (613 s for 64)
+   * - arbiter_offset
+     - 16 at each corner
+     - 8 to 12 s
+     - 8 min
+     - arbiter_offset at the three corners (491 s for 48)
+   * - current
+     - 2 at tt
+     - 49 s
+     - 2 min
+     - current at tt (98 s)
+   * - path_skew, arbiter, ldo_loop, ldo_startup
+     - 3 each
+     - 3 to 33 s
+     - 2 min
+     - each at the three corners
+
+The sum is about 290 CPU-minutes, or 36 minutes on eight cores if the runs
+pack well. The longest run is a reliability run at ss_cold (689 s), and
+hd's two runs (823 s each) are the longest single runs.
+
+One gr_top response at tt with the reliability bench's settings took
+5.3 s of CPU clean and 5.7 s with the aggressor, from scratch copies of
+the deck run for five responses against one, six at a time. Under a full
+machine a response costs about 5.9 s (the control run, 66 responses and
+the calibration in 387 s). The plan had estimated 5 s and 6 s. A
+reliability response at ss_cold costs about 7 s.
+
+4. Design failures
+==================
+
+Each failure met so far is listed with its cause and fix.
+
+1. The first regulator had 5 to 24 deg of phase margin. Its pass device
+   of 10/0.5 put about 40 fF on the OTA output, and its decoupling was
+   15 pF, not the 32 pF intended, from an arithmetic slip (four 480 um2
+   devices, which measure 3.73 pF each). The pass device became 10/0.15
+   with the mirror at the same L, and the decoupling ten 50/10 devices
+   (39 pF).
+2. The first stage took about 200 ps. The TG NMOS cuts off near 0.6 V
+   on a rising edge and a minimum PMOS finishes the swing slowly. The TG
+   PMOS became 0.84 and the output inverter 1.26/1.89, which gives
+   159 ps. The plan's 70 to 90 ps is not reached with nfet and pfet_01v8
+   at 1.4 V, since no sweep point beat 145 ps with a minimum TG NMOS
+   (section 6).
+3. The first arbiter had an offset sigma of 5.3 ps. Only its NMOS stacks
+   matter, and 1 um devices have about 20 mV of Vt sigma. The NMOS
+   became 3 um with a minimum input PMOS. The input device at the foot
+   of the stack resolved faster but sensed well below VREG/2, where the
+   drivers' slew mismatch appears as offset, so it stays at the output.
+4. The arbiter-offset bench first read a latch still metastable at the
+   end of its window as a bottom win, which put 0.3 ps of false offset
+   on the symmetric circuit. The decision is now the sign of q_b - q.
+5. The race benches' deltas were 2 ps off and their crossing times
+   rounded to 1 ps (section 2). The step pacer and relative measures
+   fixed both.
+6. The eight-instance hd deck spent 4 minutes expanding subcircuits,
+   which in ngspice grows with about the square of the instance count
+   (2.9 s for one gr_top, 45 s for four, 185 s for eight). A run of eight
+   instances took more than 34 CPU-minutes for 32 challenges, and 45
+   for 16 with KLU, which is slower than the default solver on that
+   matrix. The deck now holds six instances (15 pairs a sample) racing
+   16 challenges, without KLU, and takes 823 s.
+7. A reliability run grew to 2.5 GB because a reset cleared its save
+   list (section 2).
+8. The corner read-back of the reliability deck was lost at the next
+   analysis, because a vector made after an analysis belongs to its
+   plot. Loop vectors are now made before the first analysis, and the
+   read-back uses ngspice variables (set).
+
+5. Rows not met
+===============
+
+reliability_numerics is a row of the project's own. It holds the
+largest change of a delta when two aggressed races are repeated with the
+pacer doubled and reltol halved to 0.01 ps in every sample. Its figure,
+the worst of eight samples, was 0.10 ps at tt (44 cycles a race), 0.42 ps
+at ss_cold and 0.080 ps at ff_hot (32 cycles a race), in the reliability
+runs of section 3. These attempts were made.
+
+1. No pacer, reltol = 1e-4 and 5e-5: deltas moved by picoseconds.
+2. Breakpoints every 2 ps: 0.017 ps from the converged delta, at 2.8
+   times the points of a 2 ps cap.
+3. Pacer at 32 GHz against 64 GHz: 0.0023 to 0.0075 ps, which meets the
+   row, but a reliability response then costs about 15 s at tt, and the
+   three corners about 400 CPU-minutes, over the 45-minute limit of CI
+   on eight cores.
+4. Pacer at 44 cycles a race (16 GHz at tt): up to 0.10 ps at tt.
+5. Pacer at 32 cycles a race, as in CI: up to 0.080 ps at ff_hot and
+   0.42 ps at ss_cold, where it runs at 8 GHz.
+
+The row stays pending. What it protects, the numerical share of the
+added flips, is estimated at 0.13% at tt and bounded by about 0.4% at
+ss_cold from section 2, and no added flip was seen at any corner.
+
+6. Budgets of the plan
+======================
+
+These budgets of the plan were missed by the first cut, with no row of
+the specification failing because of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - Measured
+   * - Stage delay
+     - 70 to 90 ps
+     - 159 ps
+   * - Race at tt
+     - 1.5 ns
+     - 2.5 ns (3.6 ns at ss_cold)
+   * - Path-difference sigma at tt
+     - 12 to 20 ps
+     - 54.1 ps
+   * - VREG droop a launch edge
+     - 12 mV
+     - about 22 mV with the final stage
+   * - OTA gain
+     - near 15
+     - 12.7 (9.5 at ff_hot)
+
+VREG mismatch over 12 samples at tt spread from 1.395 to 1.420 V, mostly
+from the 0.15 um mirror, so three sigma can pass 2% of 1.4 V. No row
+bounds it.
+
+7. Runs outside CI
+==================
+
+The regulator's benches were run once at the crossings (ss at 1.98 V and
+0 C, ff at 1.62 V and 85 C, and both corners with the passives at the
+opposite extreme). All met their rows, with a phase margin of 56.7 deg
+or more, start-up under 0.91 us and VREG from 1.381 to 1.419 V. The
+other blocks' crossings have not been run and stand in signoff/pending.
+
+The reliability bench was run once at tt with the aggressor at zero
+amplitude in both runs (make control, 8 samples, 256 responses). It gave
+no added flip, and every delta was the same in the two runs (a largest
+change of 0 ps), so the shared breakpoints leave no numerical difference
+between conditions. The run took 3093 s of CPU.

@@ -31,8 +31,8 @@ signoff sets. A figure marked "not met" is listed in signoff/pending.
 |---|---|---|---|
 | function_tt | 0 errors | 0 errors, 2 samples | `signoff sim signoff/guess-race.toml function --corner tt` |
 | function_corners | 0 errors | 0 at tt, ss_cold and ff_hot, 2 samples each | `... function --corner ss_cold` and `--corner ff_hot` |
-| flip_rate | 6% or less | TT_FLIP | `... reliability --corner tt`, `ss_cold`, `ff_hot` (8 samples) |
-| added_flip | 2% or less | TT_ADDED | same runs |
+| flip_rate | 6% or less | 0% tt, 2.34% ss_cold, 1.95% ff_hot, 256 responses each | `... reliability --corner tt`, `ss_cold`, `ff_hot` (8 samples) |
+| added_flip | 2% or less | 0% at every corner, 256 responses each | same runs |
 | added_flip_stretch | 1% or less | same figure | same runs |
 | sigma (path difference) | no limit | 54.1 ps tt (64 samples), 77.3 ps ss_cold, 28.8 ps ff_hot (32) | `... path_mismatch --corner X` |
 | skew, schematic | 0.25 sigma | 0 ps at every corner | `... path_skew --corner X` |
@@ -41,8 +41,8 @@ signoff sets. A figure marked "not met" is listed in signoff/pending.
 | supply_current | 180 uA or less | 54.1 uA, 2 samples | `... current --corner tt` |
 | ldo_stability | 45 deg or more | 69.9 tt, 61.7 ss_cold, 79.5 ff_hot | `... ldo_loop --corner X` |
 | ldo_startup | 10 us or less | 0.81 tt, 0.91 ss_cold, 0.74 ff_hot | `... ldo_startup --corner X` |
-| hd_inter | 42% to 58% | HD_FIG | `... hd --corner tt` |
-| reliability_numerics (own row) | 0.01 ps | not met, up to RELNUM ps | reliability runs above |
+| hd_inter | 42% to 58% | 55.4% and 45.4%, 6 instances a sample, 16 challenges | `... hd --corner tt` |
+| reliability_numerics (own row) | 0.01 ps | not met: 0.10 ps tt, 0.42 ps ss_cold, 0.080 ps ff_hot | reliability runs above |
 
 The model, the logic, the drawn core and the planted faults are not built
 yet, and their rows stand in signoff/pending.
@@ -66,9 +66,18 @@ in signoff/):
 
 `.ci/run` installs what the tests need and runs `make test`. `make
 tables` regenerates the sizing tables in design/tables, and `make
-control` runs the reliability bench with the aggressor at zero amplitude.
+control` runs the reliability bench at tt with the aggressor at zero
+amplitude. That target exits non-zero while the row reliability_numerics
+is missed, as signoff sim does for any missed row.
 
-## 3. Files
+## 3. Simulation cost
+
+A gr_top response costs about 5.9 s of CPU at tt, and the benches of CI
+about 290 CPU-minutes, which is about 36 minutes on eight cores. The
+reliability bench takes three quarters of it. doc/design_notes.rst,
+section 3, gives each bench's measured time.
+
+## 4. Files
 
 | Folder | Contents |
 |---|---|
