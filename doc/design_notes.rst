@@ -177,8 +177,9 @@ one corner.
      - 2 min
      - each at the three corners
 
-The sum is about 290 CPU-minutes, or 36 minutes on eight cores if the runs
-pack well. The longest run is a reliability run at ss_cold (689 s), and
+The sum is about 290 CPU-minutes. A whole `.ci/run` on a clean clone, with
+an empty HOME, took 31 min 21 s and 14,907 s of CPU, because signoff
+starts the two hd runs first and the rest fill the other six cores. The longest run is a reliability run at ss_cold (689 s), and
 hd's two runs (823 s each) are the longest single runs.
 
 One gr_top response at tt with the reliability bench's settings took

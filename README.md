@@ -38,7 +38,7 @@ signoff sets. A figure marked "not met" is listed in signoff/pending.
 | skew, schematic | 0.25 sigma | 0 ps at every corner | `... path_skew --corner X` |
 | arbiter_resolve | 3 ns or less | 0.27 ns tt, 0.45 ns ss_cold, 0.19 ns ff_hot | `... arbiter --corner X` |
 | arbiter_offset (own row) | 4 ps sigma | 1.17 ps tt, 1.62 ps ss_cold, 0.91 ps ff_hot (16 samples) | `... arbiter_offset --corner X` |
-| supply_current | 180 uA or less | 54.1 uA, 2 samples | `... current --corner tt` |
+| supply_current | 180 uA or less | 57.1 uA, 2 samples | `signoff run signoff/guess-race.toml` in CI |
 | ldo_stability | 45 deg or more | 69.9 tt, 61.7 ss_cold, 79.5 ff_hot | `... ldo_loop --corner X` |
 | ldo_startup | 10 us or less | 0.81 tt, 0.91 ss_cold, 0.74 ff_hot | `... ldo_startup --corner X` |
 | hd_inter | 42% to 58% | 55.4% and 45.4%, 6 instances a sample, 16 challenges | `... hd --corner tt` |
@@ -72,9 +72,9 @@ is missed, as signoff sim does for any missed row.
 
 ## 3. Simulation cost
 
-A gr_top response costs about 5.9 s of CPU at tt, and the benches of CI
-about 290 CPU-minutes, which is about 36 minutes on eight cores. The
-reliability bench takes three quarters of it. doc/design_notes.rst,
+A gr_top response costs about 5.9 s of CPU at tt. `.ci/run` on a clean
+clone took 31 min 21 s on eight cores and 14,907 s of CPU, three
+quarters of it in the reliability bench. doc/design_notes.rst,
 section 3, gives each bench's measured time.
 
 ## 4. Files
