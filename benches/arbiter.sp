@@ -93,7 +93,9 @@ if (vecmax(v(t2)) > half) & (vecmax(v(b2)) > half)
     let later = cross_t
   end
   let won = (v(q) lt 0.1 * vr) * (v(q_b) gt 0.9 * vr)
-  if won[length(won) - 1] > 0.5
+  * a lead outside 4.5 to 5.5 ps at the arbiter did not test a 5 ps race
+  let fair = (lead gt 4.5) & (lead lt 5.5)
+  if (won[length(won) - 1] > 0.5) & (fair > 0.5)
     meas tran decided when won=0.5 rise=last
     let resolve = decided - later
   end
@@ -134,7 +136,8 @@ if (vecmax(v(t2)) > half) & (vecmax(v(b2)) > half)
     let later = cross_t
   end
   let won = (v(q_b) lt 0.1 * vr) * (v(q) gt 0.9 * vr)
-  if won[length(won) - 1] > 0.5
+  let fair = (lead gt 4.5) & (lead lt 5.5)
+  if (won[length(won) - 1] > 0.5) & (fair > 0.5)
     meas tran decided when won=0.5 rise=last
     let resolve = decided - later
   end

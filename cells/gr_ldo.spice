@@ -9,12 +9,14 @@
 .subckt gr_ldo vdda vref ibias vreg sense vss
 
 * bias mirror, 10 uA in, tail 3x
+* L = 1 um units at gm/ID 16 match the diode to the tail
 xmb  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.0 as=2.465 ad=2.465 ps=17.58 pd=17.58
 xmt1 tail  ibias vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.0 as=2.465 ad=2.465 ps=17.58 pd=17.58
 xmt2 tail  ibias vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.0 as=2.465 ad=2.465 ps=17.58 pd=17.58
 xmt3 tail  ibias vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1.0 as=2.465 ad=2.465 ps=17.58 pd=17.58
 
 * input pair, fb on the mirror side so the loop is negative
+* gm/ID 19 at L = 0.5 um for gain with low offset
 xm1 dm fb   tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 xm2 go vref tail vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 

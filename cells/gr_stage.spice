@@ -8,6 +8,7 @@
 .subckt gr_stage in_t in_b c out_t out_b vreg vss
 
 * select inverters on VREG
+* minimum size, since they are static through the race
 * c arrives at VDDA levels; the PMOS gate then sits 0.4 V above its source
 xsp_n s_b c   vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xsn_n s_b c   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
