@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex plot check-generated tables pytest signoff test main control crossings
+.PHONY: all netlists layout pex plot check-generated tables pytest signoff test main control crossings logic
 
 DRAWN := gr_stage gr_launch gr_arbiter
 
@@ -71,3 +71,8 @@ CROSSINGS := ss_high_cold,ff_low_hot,ss_cold_passive_low,ff_hot_passive_high
 crossings:
 	signoff sim design/crossings.toml ldo_loop ldo_startup arbiter path_skew path_mismatch \
 	  --corner $(CROSSINGS) --samples 2 --out build/crossings
+
+# logic testbenches and stock flow, in build/logic
+logic:
+	$(PYTHON) -m guessrace.logic tb
+	$(PYTHON) -m guessrace.logic flow
