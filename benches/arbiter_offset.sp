@@ -38,8 +38,8 @@ xs2 t1 b1 c t2 b2 vreg 0 gr_stage
 * arbiter, response shifters and register inputs
 xarb t2 b2 q q_b vreg 0 gr_arbiter
 xrsp q q_b resp resp_b vdda vreg 0 gr_rspup
-xlt  resp   0 0 vdda vdda lt sky130_fd_sc_hd__buf_2
-xlb  resp_b 0 0 vdda vdda lb sky130_fd_sc_hd__buf_2
+xrt  resp   0 0 vdda vdda rt sky130_fd_sc_hd__buf_2
+xrb  resp_b 0 0 vdda vdda rb sky130_fd_sc_hd__buf_2
 
 * KLU gives the same transient about a fifth faster (it is never used
 * for .noise, which it breaks).
