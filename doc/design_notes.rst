@@ -318,6 +318,24 @@ Each failure met so far is listed with its cause and fix.
     whose 2 ps step cap sets its time points, stays faster with KLU
     (27 s against 35 s).
 
+16. The model's first core decks held four copies of gr_core, each on a
+    regulator of its own. Netlist expansion took about 40 s of such a
+    deck, and the default solver found its operating point only by slow
+    true gmin stepping, so one transient of four copies took 290 s
+    against 12 s for one copy. Each core deck now holds one copy, with
+    its own regulator and seed, and eight decks make a sample.
+17. The model's arbiter deck first moved its four copies' leads with
+    alterparam, which needs a reset, and each reset re-expanded the four
+    copies (89 s a deck). The race sources are now moved by alter on
+    their PWL values (about 50 s a deck). The deck's per-copy node names
+    must be written as xa{$c} in ngspice's control language, because
+    xa$&copy.t2 reads as a vector named copy.t2.
+18. The arbiter_offset deck named both its VREG-level launch drivers and
+    the response register's kit buffers xlt and xlb, which ngspice
+    accepted without a warning. Whether their expanded names collided was
+    not checked. The buffers are now named xrt and xrb, and the CI figures
+    of arbiter_offset in section 10 come from the renamed deck.
+
 5. Rows not met
 ===============
 
@@ -704,3 +722,145 @@ was run once at tt with the aggressor at zero amplitude in both runs
 no added flip, and every delta was the same in the two runs (a largest
 change of 0 ps), so the shared breakpoints leave no numerical difference
 between conditions. The run took 3093 s of CPU.
+
+10. Additive-delay model
+========================
+
+The model (model/) takes its parameters from block simulations of the
+drawn leaves at the same corner, made by the command bench model
+(guessrace/model_bench.py). A sample runs eight core decks, one arbiter
+deck and one noise deck, each with its own fixed seed derived from the
+sample's.
+
+* Each core deck holds one extracted gr_core on a regulator of its own,
+  loaded by gr_rspup as in gr_top, and races it three times from the
+  operating point: the all-zero challenge, the all-one challenge and the
+  mixed challenge 0xB2E5. The crossings at VREG/2 of every path node,
+  t0 to t16 and b0 to b16, are read from the deck's waveform files. Each
+  stage's pass difference is the step of the all-zero difference across
+  it, and its cross difference the sum of the all-one differences on its
+  two sides. Every stage inverts, so even stages are fitted to rising
+  input edges and odd stages to falling ones.
+* The arbiter deck bisects the lead of four extracted arbiters at once,
+  each driven by its own launch drivers and two stages on its own
+  regulator, and reads the offset at the arbiter inputs where the
+  latch's own nodes flip.
+* The noise deck holds a stage at its switching point, integrates its
+  output noise from 10 kHz to 100 GHz with .noise, and divides by the
+  slew of a real edge through the same stage. ngspice has no periodic
+  noise analysis, so this jitter, and the noise flips that the model
+  computes from it, are estimates.
+
+The model fits the pass and cross differences jointly for even and odd
+stages, draws 4,096 instances with a fixed seed for sigma_ps, and
+evaluates all 65,536 challenges on 64 of them. The figures of the model
+at tt and ss_cold below come from `signoff sim signoff/guess-race.toml
+model --corner tt` and `--corner ss_cold`, two samples each, and are the
+same as those of the CI run, whose seeds are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (from the model)
+     - tt
+     - ss_cold
+   * - sigma_ps
+     - 57.0, 66.9 ps
+     - 96.2, 111.7 ps
+   * - hd_percent
+     - 48.76, 48.85%
+     - 48.95, 49.07%
+   * - uniformity_percent
+     - 50.36, 50.60%
+     - 50.20, 50.55%
+   * - arbiter offset sigma, signed mean
+     - 1.65, 1.93 ps and -1.21, -1.02 ps
+     - 2.11, 2.72 ps and -1.71, -1.08 ps
+   * - stage-edge jitter (estimate from .noise)
+     - 352 fs
+     - 489, 511 fs
+   * - noise_flip_percent (estimate from .noise)
+     - 1.62, 1.75%
+     - 1.37, 1.52%
+   * - rms prediction error of the mixed race
+     - 10.2, 10.8 ps (0.153, 0.189 sigma)
+     - 17.2, 20.0 ps (0.154, 0.208 sigma)
+
+The all-zero differences of the sixteen core copies at tt have a sample
+sigma of 70.9 ps, and the model's 62 ps follows them. The mean of the two
+samples' model sigma, 61.9 ps, is 14% above the schematic sigma of
+54.3 ps that the specification compares it with (goal model_agreement,
+at most 25%). path_skew with 16 mismatch samples on the same extracted
+array gave 97.9 ps for the all-zero challenge (`signoff sim
+signoff/guess-race.toml path_skew --corner tt --samples 16`, 681 s of
+CPU). The two extracted figures differ by more than their sampling error
+of about 18% would explain, and the cause was not found. The noise-flip
+estimate takes the whole output noise at the switching point as timing
+noise at every edge, which overstates the flips, so it is an upper
+estimate.
+
+The model's own row model_prediction holds the rms error of each copy's
+mixed race, predicted from that copy's own stage differences, to 0.1 of
+sigma. It is missed at 0.15 to 0.21 sigma, and stands in signoff/pending
+with this record of three attempts.
+
+1. Stage differences read at the stage outputs, the committed form:
+   0.153 and 0.189 sigma at tt, 0.154 and 0.208 sigma at ss_cold (the
+   runs above).
+2. Stage differences read at the multiplexer nodes m_t and m_b, where a
+   stage's delay no longer holds the load of the next stage's selected
+   gate. Four extracted copies at tt (the core deck with the m nodes
+   also written, seeds 21 to 24) gave errors of 38.5, 35.6, 52.8 and
+   -1.1 ps (37.2 ps rms), against 16.6, 33.3, 42.3 and 12.9 ps (28.9 ps
+   rms) from the stage outputs of the same races. The boundary was kept
+   at the outputs.
+3. The same four copies on the schematic gave 11.3, 1.8, 31.8 and 3.4 ps
+   (17.0 ps rms), so the drawn wiring's coupling between the paths is
+   not the cause. With 10 fF added on each stage's select nodes s and s_b
+   in the schematic, to hold them still while the first edge passes, the
+   errors became 2.8, 4.7, 23.7 and 0.8 ps (12.1 ps rms). About half of
+   the error's square went away, so part of the interaction runs through
+   the shared select nodes, and the rest does not.
+
+The analysis is that the two racing edges interact inside a stage. Each
+multiplexer node is tied to the other path's input through an off
+transmission gate, and both multiplexers share the minimum-size select
+inverters' nodes. The later edge of a pair is moved by the earlier one
+by an amount that depends on their separation, so a stage's delay
+difference depends on the running path difference, which differs between
+the all-zero, all-one and mixed races. An additive stage difference can
+not hold such a term. Stiffer select nodes reduce it, but they change
+the drawn stage and were not made in this revision.
+
+The model bench took 340 s of CPU for its two samples at tt (170 s a
+run) and 395 s at ss_cold (197 s a run), under the 300 s a run set for
+it.
+
+11. Challenge and response logic
+================================
+
+gr_seq (rtl/gr_seq.sv) runs the sequence at 20 MHz on sky130_fd_sc_hd. A
+16-bit LFSR with the polynomial x^16 + x^14 + x^13 + x^11 + 1 and reset
+state 0xACE1 gives the challenge. LAUNCH is high for one clock in two,
+and the edge on which it falls captures RESP into bit 0 of the response
+register and steps the LFSR, so the next challenge settles 50 ns before
+the next launch. Reset is asserted asynchronously and released through a
+two-stage synchroniser, after which LAUNCH stays low and capture is
+disabled for 200 clocks (10 us) while VREG settles.
+
+The self-checking testbench (rtl/tb/gr_seq_tb.sv) builds the expected
+challenges from the polynomial's terms, independently of the RTL, drives
+RESP with a pseudo-random bit 7 ns into each launch, and compares LAUNCH,
+the challenge and the response register with its model at every clock
+edge over the full period of 65,535 challenges. The reset test
+(rtl/tb/gr_seq_reset_tb.sv) counts unknown bits on all 33 output bits
+from reset on, and also asserts reset in the middle of a launch. Both
+ran clean on the routed netlist with the kit's Verilog models as well,
+once, outside CI. The planted wrong tap (tests/faults/lfsr_tap.patch)
+gave 176,924 failures.
+
+flow/gr_seq/ holds the stock OpenROAD flow's settings and SDC, with
+the slow and fast Liberty corners, a 5% derate and a hold margin of
+0.1 ns, run by `python3 -m guessrace.logic flow`. The routed block holds
+106 cells after synthesis (43 flip-flops), 223 instances with taps and
+2402 um2 of cells on a die of 6457 um2.

@@ -234,6 +234,25 @@ def environment(name):
     return value
 
 
+def run_inputs():
+    """Run folder, corner header and sample seed that signoff sets."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
+    if not header.is_file():
+        raise BenchError(f"{header}: no such header")
+    try:
+        sample_seed = int(environment("SIGNOFF_SEED"))
+    except ValueError:
+        raise BenchError("SIGNOFF_SEED is not a whole number") from None
+    return folder, header, sample_seed
+
+
+def report(name, note, figures):
+    print(f"{name}: {note}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"hd": hd, "path_mismatch": path_mismatch}
@@ -242,21 +261,11 @@ def main(argv=None):
         return 2
     name = argv[0]
     try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
-        if not header.is_file():
-            raise BenchError(f"{header}: no such header")
-        try:
-            sample_seed = int(environment("SIGNOFF_SEED"))
-        except ValueError:
-            raise BenchError("SIGNOFF_SEED is not a whole number") from None
-        note, figures = benches[name](folder, header, sample_seed)
+        note, figures = benches[name](*run_inputs())
     except (BenchError, records.RecordError, ValueError, OSError) as error:
         print(f"{name} bench: {error}", file=sys.stderr)
         return 1
-    print(f"{name}: {note}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    report(name, note, figures)
     return 0
 
 

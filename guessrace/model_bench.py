@@ -7,7 +7,6 @@ so the core and the arbiter are the drawn, extracted cells."""
 
 import json
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -212,24 +211,16 @@ def main(argv=None):
         print("usage: python3 -m guessrace.model_bench", file=sys.stderr)
         return 2
     try:
-        folder = pathlib.Path(bench.environment("SIGNOFF_DIR"))
-        header = pathlib.Path(bench.environment("SIGNOFF_HEADER")).resolve()
+        folder, header, sample_seed = bench.run_inputs()
         netlist = pathlib.Path(bench.environment("SIGNOFF_NETLIST")).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise bench.BenchError(f"{path}: no such file")
-        try:
-            sample_seed = int(bench.environment("SIGNOFF_SEED"))
-        except ValueError:
-            raise bench.BenchError("SIGNOFF_SEED is not a whole number") from None
+        if not netlist.is_file():
+            raise bench.BenchError(f"{netlist}: no such netlist")
         corner = bench.environment("SIGNOFF_CORNER")
         note, figures = model_bench(folder, header, netlist, sample_seed, corner)
     except (bench.BenchError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    print(f"model: {note}")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    bench.report("model", note, figures)
     return 0
 
 
