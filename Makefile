@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex plot check-generated tables pytest signoff test main control crossings
+.PHONY: all netlists layout pex rtl plot check-generated tables pytest signoff test main control crossings
 
 DRAWN := gr_stage gr_launch gr_arbiter
 
@@ -30,6 +30,13 @@ pex: layout
 	signoff extract signoff/gr_core.toml gr_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/gr_core.spice build/pex/gr_core.spice
 
+# the challenge logic for ngspice's d_cosim (benches/sequence.sp)
+rtl: build/rtl/gr_seq.vvp
+
+build/rtl/gr_seq.vvp: rtl/gr_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
 # the layout picture in doc/, rendered by KLayout's Python
 plot: layout
 	$$PYTHON_EXE layout/plot_layout.py
@@ -46,7 +53,7 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout pex
+signoff: layout pex rtl
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
