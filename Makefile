@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex rtl plot check-generated tables pytest signoff test main control crossings
+.PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main control crossings
 
 DRAWN := gr_stage gr_launch gr_arbiter
 
@@ -29,6 +29,10 @@ build/lvs/%.spice: cells/%.spice
 pex: layout
 	signoff extract signoff/gr_core.toml gr_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/gr_core.spice build/pex/gr_core.spice
+
+# datasheet curves in doc/ from the last signoff run, outside CI
+figures:
+	$(PYTHON) doc/plots.py
 
 # the challenge logic for ngspice's d_cosim (benches/sequence.sp)
 rtl: build/rtl/gr_seq.vvp

@@ -36,6 +36,8 @@ xrsp  q q_b resp resp_b vdda vreg 0 gr_rspup
 .control
 set num_threads=1
 save v(vreg) v(sense) i(vprobe)
+set wr_singlescale
+set wr_vecnames
 
 let worst_pm  = 1000
 let worst_ugf = 0
@@ -64,6 +66,9 @@ foreach load 0 10u 25u 50u
   let gain  = db(loop)
   let phase = 180/pi*cph(loop)
   let freq  = real(frequency)
+
+  * curve for the datasheet (doc/plots.py), one file a load point
+  wrdata ldo_loop_{$load}.txt gain phase
 
   * first fall through 0 dB, interpolated in log frequency
   * A loop that starts below 0 dB, has positive feedback or gives a

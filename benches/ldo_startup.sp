@@ -29,8 +29,13 @@ xrsp  q q_b resp resp_b vdda vreg 0 gr_rspup
 
 .control
 set num_threads=1
-save v(vreg)
+save v(vreg) v(vdda)
 tran 10n 20.2u 0 10n
+
+* curve for the datasheet (doc/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_startup.txt v(vdda) v(vreg)
 
 * last time outside 1.372 to 1.428 V
 * A VREG that ends outside the band makes this the end of the window,
