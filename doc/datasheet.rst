@@ -137,29 +137,290 @@ the reset state 0xACE1, so the challenges repeat after 65,535 responses.
 4. Electrical characteristics
 =============================
 
-CHARACTERISTICS_TABLE
+The figures below come from the CI run of `signoff run
+signoff/guess-race.toml` on a clean clone (commit "List the
+sub-threshold variant as later work", 42 min on eight cores), with the
+fixed seeds that signoff sets. The netlist column says whether a figure comes
+from the extracted layout of the core (gr_core and gr_arbiter extracted
+for capacitance, with gr_ldo, gr_rspup and the kit's standard cells at
+transistor level) or from the schematic. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 85 C, low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 13 13 13 21
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist, samples
+   * - Function errors, 16 challenges
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - extracted, 2
+   * - Inter-instance Hamming distance
+     - 42 to 58%
+     - 55.4, 52.9%
+     - not run
+     - not run
+     - schematic, 2 samples of 6 instances
+   * - Flip rate against 1.8 V, 27 C
+     - 6% mean
+     - 0%
+     - 3.91%
+     - 2.73%
+     - extracted, 8
+   * - Added flip rate, aggressor on VDDA
+     - 2% mean (1% stretch)
+     - 0%
+     - 0%
+     - 0%
+     - extracted, 8
+   * - Path-difference sigma
+     - none
+     - 54.3 ps
+     - 77.6 ps
+     - 29.0 ps
+     - schematic, 64, 32, 32
+   * - Systematic skew, all-zero and all-one
+     - 0.25 sigma
+     - 1.256 ps (0.023)
+     - 1.849 ps (0.024)
+     - 0.809 ps (0.028)
+     - extracted, mismatch off
+   * - Systematic skew, odd and even stages
+     - 0.25 sigma (own)
+     - 0.043, 0.085 ps
+     - 0.067, 0.123 ps
+     - 0.027, 0.053 ps
+     - extracted, mismatch off
+   * - Arbiter resolve time, 5 ps lead
+     - 3 ns
+     - 0.55 ns
+     - 0.77 ns
+     - 0.41 ns
+     - extracted, mismatch off
+   * - Arbiter growth a decade of lead
+     - 0.7 ns (own)
+     - 0.20 ns
+     - 0.35 ns
+     - 0.13 ns
+     - extracted, mismatch off
+   * - Arbiter offset sigma
+     - 4 ps (own)
+     - 1.41 ps
+     - 1.84 ps
+     - 1.23 ps
+     - extracted, 16
+   * - Current from VDDA, 10 M responses/s
+     - 180 uA
+     - 59.3, 58.7 uA
+     - not run
+     - not run
+     - extracted, 2
+   * - VREG droop through a race (quasi-static)
+     - none
+     - 14.1, 14.2 mV
+     - not run
+     - not run
+     - extracted, 2
+   * - Regulator phase margin, idle to 50 uA
+     - 45 deg
+     - 70.0 deg
+     - 61.9 deg
+     - 79.6 deg
+     - schematic
+   * - VREG start-up into 1.4 V +-2%
+     - 10 us
+     - 0.81 us
+     - 0.91 us
+     - 0.74 us
+     - schematic
+   * - Numerical change of a delta (own)
+     - 0.01 ps
+     - 0.49 ps, not met
+     - 0.56 ps, not met
+     - 0.097 ps, not met
+     - extracted, 8
+   * - Logic in the whole circuit, errors
+     - 0 (own)
+     - 0, 0
+     - not run
+     - not run
+     - extracted, 2
+
+A function error is a response whose RESP and RESP_B are not
+complementary 3 ns after the later arbiter input, a missing edge, or a
+decision against the arrival order of a race led by 20 ps or more. The
+flip rate compares each instance with its own responses at 1.8 V and
+27 C on the same process corner, and the added flip rate compares the
+aggressed run at the corner with the quiet one. The aggressor is a
+50 mVpp, 97 MHz square wave with 200 ps edges on VDDA through 1 ohm,
+asynchronous to the response clock. The path-difference sigma is the
+schematic's, as the specification sets it. The drawn wiring slows the
+edges, and 16 mismatch samples of the extracted circuit gave 97.9 ps at
+tt (design notes, sections 8 and 10).
 
 5. Model results
 ================
 
-MODEL_TABLE
+The additive-delay model (model/) evaluates all 65,536 challenges for
+drawn instances. Its parameters come from block simulations that the
+model bench makes at each corner in the same CI run: the pass and cross
+differences of every stage of eight extracted core copies a sample, by
+edge polarity, the launch split, the offsets of four extracted arbiters
+and the jitter of one stage edge from .noise. The model's results are
+given below, two samples at each corner. The jitter and the noise flips
+are estimates from .noise, because ngspice has no periodic noise
+analysis, and they are upper estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sigma_ps (path difference, all-zero)
+     - 57.0, 66.9 ps
+     - 96.2, 111.7 ps
+     - 33.7, 39.2 ps
+   * - hd_percent (all challenges)
+     - 48.85, 48.76%
+     - 49.07, 48.95%
+     - 48.63, 48.69%
+   * - uniformity_percent
+     - 50.36, 50.60%
+     - 50.20, 50.55%
+     - 50.70, 50.89%
+   * - arbiter offset sigma
+     - 1.93, 1.65 ps
+     - 2.72, 2.11 ps
+     - 1.54, 1.38 ps
+   * - arbiter offset, signed mean
+     - -1.21, -1.02 ps
+     - -1.71, -1.08 ps
+     - -0.86, -0.95 ps
+   * - stage-edge jitter (estimate from .noise)
+     - 352, 352 fs
+     - 511, 489 fs
+     - 270, 288 fs
+   * - noise_flip_percent (estimate from .noise)
+     - 1.75, 1.62%
+     - 1.52, 1.37%
+     - 2.21, 2.19%
+   * - rms prediction error of the mixed race
+     - 0.189, 0.153 sigma
+     - 0.208, 0.154 sigma
+     - 0.155, 0.150 sigma
+
+The model's path-difference sigma at tt, 61.9 ps as the mean of its two
+samples, is 14% above the schematic's 54.3 ps (limit 25%). The model
+predicts each copy's race on a mixed challenge (0xB2E5) from that copy's
+own stage differences with an rms error of 0.150 to 0.208 sigma, over the project's
+own limit of 0.1 sigma. The two racing edges interact inside a stage,
+which an additive model does not hold (design notes, section 10), so
+the model's figures are estimates of the statistics and not of single
+responses.
 
 6. Challenge and response logic
 ===============================
 
-LOGIC_TABLE
+gr_seq was taken through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd at 20 MHz, timed at the slow and fast Liberty corners
+with a 5% derate. Its results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Limit
+     - Result
+   * - Testbench failures (Icarus, full LFSR period)
+     - 0
+     - 0
+   * - Unknown outputs after reset (Icarus)
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 0 ns or more
+     - 34.11 ns
+   * - Worst hold slack, slow and fast corners
+     - 0 ns or more
+     - 0.08 ns (reset removal, fast corner)
+   * - Routing and DRC violations
+     - 0
+     - 0
+   * - Cells after synthesis, routed area
+     - none
+     - 106 cells (43 flip-flops), 2402 um2 of cells on a 6457 um2 die
+
+The logic also drove gr_top in ngspice through d_cosim (Icarus), with
+its LAUNCH and challenge through kit buffers on the aggressed VDDA, at
+tt: reset, the 200-clock hold and sixteen responses, each captured bit
+compared with RESP at its capture edge. Both samples gave no error, sixteen captures and a hold of 202 clocks (response words 24519 and 49918).
 
 7. Area
 =======
 
-AREA_TEXT
+The drawn core (gr_launch, sixteen gr_stage and gr_arbiter) measures
+163.0 um by 9.47 um, 1543.5 um2. gr_stage is 80.5 um2, gr_launch
+124.6 um2 and gr_arbiter 100.7 um2. The regulator and its 39 pF of MOS
+decoupling and the level shifters are not drawn yet. The routed logic
+takes a die of 6457 um2.
+
+.. image:: layout_core.png
+   :width: 100%
+
+The layout picture is made from the GDS of `make layout` by
+layout/plot_layout.py.
 
 8. Application
 ==============
 
-APPLICATION_TEXT
+The following must be observed.
+
+* VREF must be 0.9 to 1.1 V and IBIAS 10 uA, and VDDA must stay within
+  1.62 to 1.98 V. VREG reaches its band within 1 us of the VDDA ramp, so
+  the first launch must wait at least 10 us after power-up and after
+  reset release, which gr_seq does.
+* The challenge must settle at least 20 ns before LAUNCH rises and must
+  not change while LAUNCH is high. RESP must be sampled 3 ns or more
+  after the later arbiter input and before LAUNCH falls. gr_seq samples
+  it on the falling LAUNCH edge, 50 ns after the launch.
+* Offsets are not trimmed. The arbiter offset (about 1.4 ps sigma) and
+  the systematic skew (about 1.3 ps at tt) are small against the path
+  difference sigma, so uniformity stays near 50%.
+* Responses flip between reads, at up to 3.9% (mean of ss_cold, 12.5% the worst of 8 instances at ff_hot) at a corner against
+  a read at 1.8 V and 27 C. An identity or a key must therefore be
+  built with error correction or helper data sized for that rate and
+  for the noise flips, whose estimate is up to 2.2% (ff_hot).
+* A response belongs to one challenge and one die. The arbiter PUF is
+  linear in its stage differences, so its responses can be modelled
+  from enough challenge and response pairs. Pairs must not be exposed
+  where such modelling matters.
 
 9. Curves
 =========
 
-CURVES_TEXT
+The curves below are made by doc/plots.py (`make figures`) from the run
+folders of the CI run, and each names its source.
+
+.. image:: path_delta.png
+   :width: 80%
+
+.. image:: flip_rates.png
+   :width: 80%
+
+.. image:: vreg_startup.png
+   :width: 80%
+
+.. image:: ldo_loop.png
+   :width: 80%

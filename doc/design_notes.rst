@@ -134,12 +134,13 @@ error of a few ps can only move a race within a few ps of a tie.
 3. CPU time
 ===========
 
-The ledger below was measured in one `.ci/run` on a clean clone with an
-empty HOME, run on four of this machine's eight cores (taskset) under
-/usr/bin/time. The CPU of every ngspice process was read from /proc once
-a second during the run, by a script kept outside the repository, so a
-run's figure may be short by up to a second. A run is one sample at one
-corner.
+The ledger below was measured in one `.ci/run` on a clean clone (commit
+"List the sub-threshold variant as later work") with an empty HOME, on
+all eight of this machine's cores, under /usr/bin/time. The CPU of every
+ngspice process was read from /proc once a second during the run, by a
+script kept outside the repository, so a run's figure may be short by up
+to a second. A run is one sample at one corner. The model's runs are
+the sums of their ten decks.
 
 .. list-table::
    :header-rows: 1
@@ -150,58 +151,71 @@ corner.
      - Longest run
    * - reliability
      - 8 at each corner
-     - 10,751 s (3,258 tt, 3,866 ss_cold, 3,627 ff_hot)
-     - 536 s (ss_cold)
+     - 12,151 s
+     - 598 s (ss_cold)
+   * - model
+     - 2 at each corner
+     - 1,204 s
+     - 255 s (ss_cold)
    * - hd
      - 2 at tt, two decks each
-     - 1,087 s
-     - 303 s a deck
-   * - function
-     - 2 at each corner
-     - 681 s
-     - 131 s (ss_cold)
+     - 1,168 s
+     - 305 s a deck
    * - path_mismatch
      - 64 at tt, 32 at each extreme
-     - 655 s
+     - 673 s
      - 8 s
    * - arbiter_offset
      - 16 at each corner
-     - 576 s
-     - 13 s
-   * - gr_core.toml core_skew
-     - 3
-     - 109 s
-     - 38 s
+     - 619 s
+     - 14 s
+   * - function
+     - 2 at each corner
+     - 553 s
+     - 113 s (ss_cold)
+   * - sequence
+     - 2 at tt
+     - 326 s
+     - 166 s
+   * - logic_flow
+     - 1
+     - 253 s (the flow's own logs)
+     - 253 s
    * - current
      - 2 at tt
-     - 106 s
-     - 55 s
+     - 129 s
+     - 67 s
    * - path_skew
      - 3
-     - 88 s
-     - 32 s
+     - 97 s
+     - 33 s
+   * - gr_core.toml core_skew
+     - 3
+     - 85 s
+     - 31 s
    * - arbiter, ldo_loop, ldo_startup, arbiter_tie
      - 3 each
      - 66 s
-     - 11 s
-   * - faults (qb_load, ota_swap, core_open)
-     - 3, 3 and LVS
-     - 43 s
-     - 11 s
-   * - DRC, LVS, extraction, pytest, scripts
+     - 12 s
+   * - faults (qb_load, qb_load_model, ota_swap, core_open, lfsr_tap)
+     - 3, 2, 3, LVS and 1
+     - 310 s
+     - 133 s (qb_load_model)
+   * - logic_tb, DRC, LVS, extraction, pytest, scripts
      - 
-     - about 210 s
+     - about 310 s
      - 
 
-The whole run took 14,286 s of user and 88 s of system CPU, 14,374 s in
-all, and 1 h 0 min 45 s of wall time. It misses the budget of 13,000
-CPU-s by 1,374 s. A second clean-clone run on all eight cores took
-33 min 20 s and 15,476 s of CPU, because eight ngspice runs at once cost
-more CPU each on this machine. The plan estimated 4,700 CPU-s for the layout, the
-model, the logic and the faults. The layout's checks, core_skew and the
-faults took about 360 s of it here, so the model's decks of four copies
-and the logic flow are estimated at about 4,300 CPU-s more, and the whole
-specification at about 18,700 CPU-s, 2 h 36 min on a 2-core CI machine.
+The whole run took 17,816 s of user and 133 s of system CPU, 17,949 s in
+all, and 42 min 1 s of wall time. It misses the budget of 13,000 CPU-s
+by 4,949 s, about 2 h 30 min on a 2-core CI machine. The earlier runs
+without the model and the logic took 14,374 s (four cores) and
+15,476 s (eight cores). The flow ran on every core in this run and took
+253 CPU-s. Run on one thread (NUM_CORES=1 in guessrace/logic.py, tried
+after the CI run and not committed), it gave the same slack, cells and
+area in 74 CPU-s (`signoff sim signoff/guess-race.toml logic_flow
+--corner tt`). With it the run would take about 17,770 s, and the flow's
+result would no longer follow the core count of the machine.
 
 These were tried on the reliability bench, which holds three quarters of
 the total, each with the same samples and responses.
@@ -333,8 +347,9 @@ Each failure met so far is listed with its cause and fix.
 18. The arbiter_offset deck named both its VREG-level launch drivers and
     the response register's kit buffers xlt and xlb, which ngspice
     accepted without a warning. Whether their expanded names collided was
-    not checked. The buffers are now named xrt and xrb, and the CI figures
-    of arbiter_offset in section 10 come from the renamed deck.
+    not checked. The buffers are now named xrt and xrb, and the renamed
+    deck gave the same offsets in the CI run (1.41, 1.84 and 1.23 ps
+    sigma).
 
 5. Rows not met
 ===============
@@ -753,10 +768,10 @@ sample's.
 
 The model fits the pass and cross differences jointly for even and odd
 stages, draws 4,096 instances with a fixed seed for sigma_ps, and
-evaluates all 65,536 challenges on 64 of them. The figures of the model
-at tt and ss_cold below come from `signoff sim signoff/guess-race.toml
-model --corner tt` and `--corner ss_cold`, two samples each, and are the
-same as those of the CI run, whose seeds are the same.
+evaluates all 65,536 challenges on 64 of them. The figures below come
+from the CI run named in section 3, two samples at each corner. Runs of
+`signoff sim signoff/guess-race.toml model --corner tt` and `--corner
+ss_cold` before it gave the same figures, since the seeds are the same.
 
 .. list-table::
    :header-rows: 1
@@ -764,27 +779,35 @@ same as those of the CI run, whose seeds are the same.
    * - Figure (from the model)
      - tt
      - ss_cold
+     - ff_hot
    * - sigma_ps
      - 57.0, 66.9 ps
      - 96.2, 111.7 ps
+     - 33.7, 39.2 ps
    * - hd_percent
-     - 48.76, 48.85%
-     - 48.95, 49.07%
+     - 48.85, 48.76%
+     - 49.07, 48.95%
+     - 48.63, 48.69%
    * - uniformity_percent
      - 50.36, 50.60%
      - 50.20, 50.55%
+     - 50.70, 50.89%
    * - arbiter offset sigma, signed mean
-     - 1.65, 1.93 ps and -1.21, -1.02 ps
-     - 2.11, 2.72 ps and -1.71, -1.08 ps
+     - 1.93, 1.65 ps and -1.21, -1.02 ps
+     - 2.72, 2.11 ps and -1.71, -1.08 ps
+     - 1.54, 1.38 ps and -0.86, -0.95 ps
    * - stage-edge jitter (estimate from .noise)
      - 352 fs
-     - 489, 511 fs
+     - 511, 489 fs
+     - 270, 288 fs
    * - noise_flip_percent (estimate from .noise)
-     - 1.62, 1.75%
-     - 1.37, 1.52%
+     - 1.75, 1.62%
+     - 1.52, 1.37%
+     - 2.21, 2.19%
    * - rms prediction error of the mixed race
-     - 10.2, 10.8 ps (0.153, 0.189 sigma)
-     - 17.2, 20.0 ps (0.154, 0.208 sigma)
+     - 10.8, 10.2 ps (0.189, 0.153 sigma)
+     - 20.0, 17.2 ps (0.208, 0.154 sigma)
+     - 5.2, 5.9 ps (0.155, 0.150 sigma)
 
 The all-zero differences of the sixteen core copies at tt have a sample
 sigma of 70.9 ps, and the model's 62 ps follows them. The mean of the two
@@ -832,9 +855,10 @@ the all-zero, all-one and mixed races. An additive stage difference can
 not hold such a term. Stiffer select nodes reduce it, but they change
 the drawn stage and were not made in this revision.
 
-The model bench took 340 s of CPU for its two samples at tt (170 s a
-run) and 395 s at ss_cold (197 s a run), under the 300 s a run set for
-it.
+In the CI run a model run took 209 to 212 s of CPU at tt, 243 to 255 s
+at ss_cold and 140 to 145 s at ff_hot, under the 300 s a run set for it.
+The second entry of the arbiter fault, fault_qb_load_model, failed
+model_offset in that run.
 
 11. Challenge and response logic
 ================================
@@ -861,6 +885,7 @@ gave 176,924 failures.
 
 flow/gr_seq/ holds the stock OpenROAD flow's settings and SDC, with
 the slow and fast Liberty corners, a 5% derate and a hold margin of
-0.1 ns, run by `python3 -m guessrace.logic flow`. The routed block holds
+0.1 ns, run by `python3 -m guessrace.logic flow` on every core that
+the process may use. The routed block holds
 106 cells after synthesis (43 flip-flops), 223 instances with taps and
 2402 um2 of cells on a die of 6457 um2.

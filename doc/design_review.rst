@@ -55,8 +55,10 @@ are in section 2.
        polarities, and the model's decks had no mismatch.
      - Serious
      - 256 or more stage copies a setting, statistics by edge
-       polarity, samples = 2 on the model rows.
-     - The model
+       polarity, samples = 2 on the model rows. Built with eight core
+       copies a sample, 128 stages a setting in each sample's fit and
+       256 over the two samples that model_sigma_tt averages.
+     - model bench, goal model_agreement (14%), CI run
    * - R4
      - Quiet and aggressed runs take different time steps, and a 0.1 ps
        numerical difference flips 0.5 to 1% of the responses.
@@ -158,7 +160,8 @@ are in section 2.
      - LAUNCH is held low and capture disabled for 200 clocks at 20 MHz
        (10 us) after reset release, with VDDA, VREF and IBIAS valid
        before release, and the logic bench checks the delay.
-     - The logic (listed in signoff/pending)
+     - logic_tb (logic_bench, logic_reset) and the sequence bench
+       (logic_in_circuit, a hold of 202 clocks seen), CI run
    * - S5
      - Sixteen random challenges may hold no race led by 20 ps in one
        order, so a circuit stuck at one answer passes the function rows.
@@ -248,7 +251,7 @@ them are named in doc/design_notes.rst.
      - Serious
      - A budget of 13,000 CPU-s, a measured ledger of every bench, and
        the reliability bench's non-race time cut (P3). Not met, at
-       14,374 CPU-s.
+       17,949 CPU-s with the model and the logic.
      - doc/design_notes.rst, section 3
    * - C7
      - The arbiter benches drove stage 1 from 1.8 V buffers, which
@@ -290,10 +293,11 @@ them are named in doc/design_notes.rst.
      - Serious
      - The planted load hangs on the latch node qi_b in the layout script
        and the schematic alike, and moves the extracted offset to 8.8 to
-       10.6 ps. The model's offset row and its second fault entry come
-       with the model.
-     - fault_qb_load (fails arbiter_resolve), the model (listed in
-       signoff/pending)
+       10.6 ps. The model prints the signed mean offset of its arbiter
+       copies, and its own row model_offset bounds the magnitude at tt
+       to 2.5 ps.
+     - fault_qb_load (fails arbiter_resolve) and fault_qb_load_model
+       (fails model_offset), CI run
    * - P3
      - The 13,000 CPU-s budget was spent by the first cut, and the pacer
        rate is held by the numerics.
@@ -301,7 +305,8 @@ them are named in doc/design_notes.rst.
      - A measured ledger, and the reliability bench's period shortened
        with VREG recovered before each launch and alter in place of
        resets, with no fewer samples or responses. The budget is still
-       missed, at 14,374 CPU-s, and what was tried is recorded.
+       missed, at 17,949 CPU-s with the model and the logic, and what
+       was tried is recorded.
      - doc/design_notes.rst, section 3
    * - P4
      - The filter alone does not cure the function rows, because an
@@ -315,6 +320,10 @@ them are named in doc/design_notes.rst.
      - Sigma can not see the model's equations, so a dropped crossing
        negation gives the same sigma.
      - Serious
-     - Each model deck races its copies on one mixed challenge, and an
-       own row holds the rms error of the predicted deltas to 0.1 sigma.
-     - The model (listed in signoff/pending)
+     - Each core copy of the model bench is also raced on the mixed
+       challenge 0xB2E5, which the fit never sees, and the own row
+       model_prediction holds the rms error of the predicted deltas to
+       0.1 sigma. The row is missed at 0.150 to 0.208 sigma, because the
+       racing edges interact inside a stage, and stands in
+       signoff/pending after three recorded attempts.
+     - model_prediction, CI run, doc/design_notes.rst section 10

@@ -27,8 +27,8 @@ benches that hold it simulate its capacitance-only extraction. gr_ldo and
 gr_rspup are schematics with estimated wire loads. hd and path_mismatch
 run on the committed schematics, as the specification sets. Every figure
 below comes from the CI run of `signoff run signoff/guess-race.toml` on a
-clean clone (commit "Default solver for the long transients on the
-extracted array"), with the fixed seeds that signoff sets, unless its row
+clean clone (commit "List the sub-threshold variant as later work"),
+with the fixed seeds that signoff sets, unless its row
 names another run. signoff's table labels the extracted rows "on the
 schematic", because their benches also hold the undrawn regulator, level
 shifters and kit standard cells. A figure marked "not met" is listed in
@@ -57,19 +57,33 @@ signoff/pending.
 | hd_inter | 42% to 58% | 55.4% and 52.9%, 6 instances a sample, 16 challenges | schematic |
 | core_area | no limit | 1543.5 um2 (163.0 um by 9.47 um) | layout |
 | reliability_numerics (own row) | 0.01 ps | not met: 0.49 ps tt, 0.56 ps ss_cold, 0.097 ps ff_hot | extracted core |
+| model_sigma_tt | no limit | 61.9 ps, mean of 2 samples of 8 core copies | model from the extracted core |
+| model_agreement (goal) | 25% | 14% against the schematic sigma of 54.3 ps | model against schematic |
+| model_hd (stretch) | 48% to 52% | 48.63% to 49.07% at the three corners, 2 samples each | model from the extracted core |
+| model_prediction (own row) | 0.1 sigma | not met: 0.153 to 0.189 tt, 0.154 to 0.208 ss_cold, 0.150 to 0.155 ff_hot | model from the extracted core |
+| model_offset (own row) | 2.5 ps | 1.21 and 1.02 ps (signed mean -1.21, -1.02 ps over 4 arbiters) | extracted arbiter |
+| logic_in_circuit (own row) | 0 errors | 0 errors in both samples, 16 captures after a hold of 202 clocks | logic in Icarus, extracted core |
+| logic_bench | 0 failures | 0 over the full LFSR period of 65,535 challenges | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
+| logic_setup_slack | 0 ns or more | 34.11 ns, slow and fast corners, 5% derate | routed logic (stock flow) |
+| logic_hold_slack | 0 ns or more | 0.08 ns, reset removal at the fast corner | routed logic (stock flow) |
+| logic_route | 0 violations | 0 | routed logic (stock flow) |
 
 The drawn cells and the array pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS, and `signoff run` gives SIGNOFF PASS for
 signoff/gr_core.toml and signoff/gr_arbiter.toml. The three planted
 faults (tests/faults/) are caught: fault_qb_load fails arbiter_resolve,
 fault_ota_swap fails ldo_startup and fault_core_open fails LVS of the
-array. The model and the logic are not built yet, and their rows stand in
-signoff/pending.
+array. The second entry of the arbiter fault, fault_qb_load_model, fails
+the model's offset row, and fault_lfsr_tap, a wrong LFSR tap, fails
+logic_bench. The datasheet is doc/datasheet.rst.
 
 ## 2. Use
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK
-under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, and `signoff`,
+The project needs ngspice, Magic, netgen and KLayout, Icarus Verilog,
+Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, the
+SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, gdstk
+and matplotlib, and `signoff`,
 the sign-off command installed on the design machines, which runs DRC,
 LVS, extraction and every bench. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that everything that
@@ -84,7 +98,12 @@ in signoff/):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`. `make
+`.ci/run` installs what the tests need and runs `make test`. `make rtl`
+compiles rtl/gr_seq.sv for ngspice's d_cosim into build/rtl, and `make
+test` runs it before signoff. `make logic` runs the logic's Icarus
+testbenches and the stock OpenROAD flow into build/logic. `make figures`
+draws the datasheet curves in doc/ from build/signoff/guess-race, the
+folder of the last `signoff run`, and needs matplotlib. `make
 layout` draws the core into build/gds and writes the LVS netlists into
 build/lvs, `make pex` writes the array's extraction with its fingers
 joined, and `make plot` renders doc/layout_core.png. `make tables`
@@ -96,13 +115,12 @@ missed, as signoff sim does for any missed row.
 
 ## 3. Simulation cost
 
-`.ci/run` on a clean clone, with an empty HOME and four of this machine's
-cores, took 1 h 0 min 45 s and 14,374 s of CPU, three quarters of it in
-the reliability bench. A second clean-clone run on all eight cores, after
-the last change to the decks' inputs (commit "Keep the clean ngspice log
-case as a text file"), took 33 min 20 s and 15,476 s of CPU. That is over the 13,000 CPU-s budget of a 2-core
-CI machine. doc/design_notes.rst, section 3, gives each bench's measured
-time and what was tried.
+`.ci/run` on a clean clone (commit "List the sub-threshold variant as
+later work"), with an empty HOME and all eight of this machine's cores,
+took 42 min 1 s and 17,949 s of CPU, two thirds of it in the reliability
+bench. That is over the 13,000 CPU-s budget of a 2-core CI machine, and
+it stands in signoff/pending. doc/design_notes.rst, section 3, gives each
+bench's measured time and what was tried.
 
 ## 4. Files
 
@@ -110,9 +128,12 @@ time and what was tried.
 |---|---|
 | cells/ | One SPICE subcircuit a block. gr_core.spice is typed out by design/gen_core.py |
 | benches/ | ngspice decks, one a bench. benches/stimulus/ is typed out by guessrace/stimulus.py |
-| guessrace/ | Race records, Hamming distance, uniformity, flip rate and function errors |
+| guessrace/ | Race records, Hamming distance, uniformity, flip rate and function errors, the command benches of the schematic, the model and the logic |
 | design/ | Device, stage and regulator sizing scripts, and the tables they write |
 | signoff/ | Configuration, the locked limits and the list of open items |
 | layout/ | gdstk script of the core, its balance check, the finger join and the layout picture |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | Design review table, design notes and the layout picture |
+| model/ | Additive-delay model (numpy, scipy), run by the model bench or as `python3 -m model PARAMETERS.json` |
+| rtl/ | Challenge LFSR and response register (gr_seq.sv), and its Icarus testbenches in rtl/tb/ |
+| flow/ | Stock OpenROAD flow settings and SDC of the logic |
+| doc/ | Datasheet, its curves and their script, design review table, design notes and the layout picture |
