@@ -55,7 +55,8 @@ class Race:
         return self.delta / 1000.0
 
 
-def _number(text, line_number):
+def number(text, line_number):
+    """A finite number read from a record line."""
     try:
         value = float(text)
     except ValueError:
@@ -66,7 +67,7 @@ def _number(text, line_number):
 
 
 def _integer(text, line_number):
-    value = _number(text, line_number)
+    value = number(text, line_number)
     if value != int(value) or value < 0:
         raise RecordError(f"line {line_number}: '{text}' is not a count")
     return int(value)
@@ -93,7 +94,7 @@ def read(path):
             continue
         if words[0] != "race" or len(words) != FIELDS:
             raise RecordError(f"line {line_number}: expected {FIELDS} fields of a race, got '{line}'")
-        numbers = [_number(text, line_number) for text in words[4:]]
+        numbers = [number(text, line_number) for text in words[4:]]
         race = Race(words[1], _integer(words[2], line_number), _integer(words[3], line_number), *numbers)
         key = (race.condition, race.instance, race.index)
         if key in seen:

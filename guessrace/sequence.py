@@ -15,13 +15,12 @@ challenge pins c0 to c7 and c8 to c15 as binary numbers.
 """
 
 import dataclasses
-import math
 import os
 import pathlib
 import sys
 
 from . import measure
-from .records import RecordError
+from .records import RecordError, number
 
 RECORD_FILE = "sequence.txt"
 FIELDS = 12
@@ -64,16 +63,6 @@ class Edge:
 # ----------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------
-
-def _number(text, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RecordError(f"line {line_number}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise RecordError(f"line {line_number}: '{text}' is not finite")
-    return value
-
 
 def _whole(value, limit, line_number):
     """Nearest integer of a read-back word, None when it sits between two."""
@@ -119,7 +108,7 @@ def read(path):
             continue
         if words[0] != "edge" or len(words) != FIELDS:
             raise RecordError(f"line {line_number}: expected {FIELDS} fields of an edge, got '{line}'")
-        numbers = [_number(text, line_number) for text in words[1:]]
+        numbers = [number(text, line_number) for text in words[1:]]
         index = numbers[0]
         if index != len(edges) + 1:
             raise RecordError(f"line {line_number}: edge {words[1]} out of order, expected {len(edges) + 1}")
