@@ -109,7 +109,9 @@ The ports of gr_seq are listed below.
 One response takes 100 ns (10 million responses a second). gr_seq runs
 at 20 MHz, so that the launch, the capture and the challenge update all
 happen on rising clock edges. The sequence is given below for the
-typical corner, with the slow corner in brackets.
+typical corner, with the slow corner in brackets. The race times are
+those of path_skew on the extracted array in the CI run named in
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +336,8 @@ responses.
 
 gr_seq was taken through the kit's stock OpenROAD flow on
 sky130_fd_sc_hd at 20 MHz, timed at the slow and fast Liberty corners
-with a 5% derate. Its results are given below.
+with a 5% derate. Its results, from the Icarus testbenches and the flow
+in the CI run named in section 4, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +363,7 @@ with a 5% derate. Its results are given below.
      - 0
    * - Cells after synthesis, routed area
      - none
-     - 106 cells (43 flip-flops), 2402 um2 of cells on a 6457 um2 die
+     - 106 cells (43 flip-flops) after synthesis, 2402 um2 of cells on a 6457 um2 die
 
 The logic also drove gr_top in ngspice through d_cosim (Icarus), with
 its LAUNCH and challenge through kit buffers on the aggressed VDDA, at
@@ -371,10 +374,12 @@ compared with RESP at its capture edge. Both samples gave no error, sixteen capt
 =======
 
 The drawn core (gr_launch, sixteen gr_stage and gr_arbiter) measures
-163.0 um by 9.47 um, 1543.5 um2. gr_stage is 80.5 um2, gr_launch
-124.6 um2 and gr_arbiter 100.7 um2. The regulator and its 39 pF of MOS
+163.0 um by 9.47 um, 1543.5 um2 (core_area in the CI run named in
+section 4). gr_stage is 80.5 um2, gr_launch 124.6 um2 and gr_arbiter
+100.7 um2, from the layouts of `signoff run signoff/gr_core.toml` in
+the same run. The regulator and its 39 pF of MOS
 decoupling and the level shifters are not drawn yet. The routed logic
-takes a die of 6457 um2.
+takes a die of 6457 um2 (logic_flow in the same run).
 
 .. image:: layout_core.png
    :width: 100%
@@ -388,15 +393,17 @@ layout/plot_layout.py.
 The following must be observed.
 
 * VREF must be 0.9 to 1.1 V and IBIAS 10 uA, and VDDA must stay within
-  1.62 to 1.98 V. VREG reaches its band within 1 us of the VDDA ramp, so
+  1.62 to 1.98 V. VREG reaches its band within 1 us of the VDDA ramp
+  (ldo_startup, schematic, section 4), so
   the first launch must wait at least 10 us after power-up and after
   reset release, which gr_seq does.
 * The challenge must settle at least 20 ns before LAUNCH rises and must
   not change while LAUNCH is high. RESP must be sampled 3 ns or more
   after the later arbiter input and before LAUNCH falls. gr_seq samples
   it on the falling LAUNCH edge, 50 ns after the launch.
-* Offsets are not trimmed. The arbiter offset (about 1.4 ps sigma) and
-  the systematic skew (about 1.3 ps at tt) are small against the path
+* Offsets are not trimmed. The extracted arbiter's offset (about 1.4 ps
+  sigma) and the extracted systematic skew (about 1.3 ps at tt, both in
+  section 4) are small against the path
   difference sigma, so uniformity stays near 50%.
 * Responses flip between reads, at up to 3.9% (mean of ss_cold, 12.5% the worst of 8 instances at ff_hot) at a corner against
   a read at 1.8 V and 27 C. An identity or a key must therefore be

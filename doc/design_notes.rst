@@ -880,12 +880,14 @@ edge over the full period of 65,535 challenges. The reset test
 (rtl/tb/gr_seq_reset_tb.sv) counts unknown bits on all 33 output bits
 from reset on, and also asserts reset in the middle of a launch. Both
 ran clean on the routed netlist with the kit's Verilog models as well,
-once, outside CI. The planted wrong tap (tests/faults/lfsr_tap.patch)
-gave 176,924 failures.
+once, outside CI. The planted wrong tap (tests/faults/lfsr_tap.patch),
+applied to a copy and run with `python3 -m guessrace.logic tb` outside
+CI, gave 176,924 failures, and fault_lfsr_tap failed logic_bench in the
+CI run.
 
 flow/gr_seq/ holds the stock OpenROAD flow's settings and SDC, with
 the slow and fast Liberty corners, a 5% derate and a hold margin of
 0.1 ns, run by `python3 -m guessrace.logic flow` on every core that
-the process may use. The routed block holds
-106 cells after synthesis (43 flip-flops), 223 instances with taps and
-2402 um2 of cells on a die of 6457 um2.
+the process may use. In the CI run the block
+held 106 cells after synthesis (43 flip-flops), and 223 instances with
+taps and 2402 um2 of cells on a die of 6457 um2 once routed.

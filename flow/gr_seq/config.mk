@@ -22,6 +22,9 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and repair
+# A low utilisation leaves room for the taps and hold buffers of a block
+# of about a hundred cells, and the density spreads it to route cleanly.
+# The margins keep 0.1 ns of the flow's own slack for sign-off's corners.
 export CORE_UTILIZATION   = 30
 export PLACE_DENSITY      = 0.60
 export HOLD_SLACK_MARGIN  = 0.10

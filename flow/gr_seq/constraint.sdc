@@ -19,6 +19,8 @@ set_timing_derate -late  -net_delay  1.05
 set inputs  [get_ports {resp rst_n}]
 set outputs [all_outputs]
 
+# Outputs drive a kit buffer each on the way to gr_top (about 2 fF) and
+# a route to the core, held at 20 fF.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 $outputs
 

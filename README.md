@@ -71,12 +71,13 @@ signoff/pending.
 
 The drawn cells and the array pass DRC (the kit's KLayout deck and
 Magic's full rules) and LVS, and `signoff run` gives SIGNOFF PASS for
-signoff/gr_core.toml and signoff/gr_arbiter.toml. The three planted
-faults (tests/faults/) are caught: fault_qb_load fails arbiter_resolve,
-fault_ota_swap fails ldo_startup and fault_core_open fails LVS of the
-array. The second entry of the arbiter fault, fault_qb_load_model, fails
-the model's offset row, and fault_lfsr_tap, a wrong LFSR tap, fails
-logic_bench. The datasheet is doc/datasheet.rst.
+signoff/gr_core.toml and signoff/gr_arbiter.toml in the same CI run,
+which gives the arbiter_tie and core_skew rows above. The planted faults
+(tests/faults/) are caught in that run: fault_qb_load fails
+arbiter_resolve, fault_ota_swap fails ldo_startup and fault_core_open
+fails LVS of the array. The second entry of the arbiter fault,
+fault_qb_load_model, fails the model's offset row, and fault_lfsr_tap, a
+wrong LFSR tap, fails logic_bench. The datasheet is doc/datasheet.rst.
 
 ## 2. Use
 
