@@ -217,6 +217,15 @@ area in 74 CPU-s (`signoff sim signoff/guess-race.toml logic_flow
 --corner tt`). With it the run would take about 17,770 s, and the flow's
 result would no longer follow the core count of the machine.
 
+A second clean-clone run after the last change to the sources (commit
+"Reasons for the flow's floorplan and load, runs named for the
+datasheet's figures") gave the same values.csv, SIGNOFF OPEN with exit 0,
+in 39 min 3 s and 16,612 s of CPU (16,484 s user, 128 s system). Its
+longest run was again reliability at ss_cold sample 6 (552 s), the
+reliability bench took 11,203 s, the model 1,042 s (129 to 218 s a run)
+and the flow 243 s. The CPU of the same decks varies by about 8% between
+runs on this machine.
+
 These were tried on the reliability bench, which holds three quarters of
 the total, each with the same samples and responses.
 

@@ -119,9 +119,12 @@ missed, as signoff sim does for any missed row.
 `.ci/run` on a clean clone (commit "List the sub-threshold variant as
 later work"), with an empty HOME and all eight of this machine's cores,
 took 42 min 1 s and 17,949 s of CPU, two thirds of it in the reliability
-bench. That is over the 13,000 CPU-s budget of a 2-core CI machine, and
-it stands in signoff/pending. doc/design_notes.rst, section 3, gives each
-bench's measured time and what was tried.
+bench. A second clean-clone run, after the last change to the sources
+(commit "Reasons for the flow's floorplan and load, runs named for the
+datasheet's figures"), gave the same figures in 39 min 3 s and 16,612 s
+of CPU. Both are over the 13,000 CPU-s budget of a 2-core CI machine,
+which stands in signoff/pending. doc/design_notes.rst, section 3, gives
+each bench's measured time and what was tried.
 
 ## 4. Files
 
