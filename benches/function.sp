@@ -12,7 +12,7 @@ function: whole circuit, 16 challenges at 10 MHz
 * ----------------------------------------------------------------------
 * Supply, reference and bias
 * ----------------------------------------------------------------------
-* aggressor source at zero amplitude, so every bench shares its breakpoints
+* aggressor source, at zero amplitude here
 vsup  vsup 0    {vdd}
 vagg  vagg vsup pulse(0 0 0 200p 200p 4.955n 10.309n)
 rsup  vagg vdda 1

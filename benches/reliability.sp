@@ -8,17 +8,24 @@ reliability: flips against 1.8 V 27 C and under the rail aggressor
 * ----------------------------------------------------------------------
 * Supply and aggressor
 * ----------------------------------------------------------------------
-* The aggressor is present in every condition, at zero amplitude when
-* quiet, so that all conditions share its breakpoints. Each sample
-* starts it at its own phase, and the response period of the include
-* steps that phase by 0.38 of a cycle a response.
+* The aggressor is a B source, so that its corners set no breakpoints,
+* which cost about 7% of the Newton iterations as a pulse source. It is
+* present in every condition, at zero amplitude when quiet. Each sample
+* starts it at its own delay, and the response period of the include
+* steps its phase by 0.38 of a cycle a response. Every use of phase
+* draws anew, so it is used once, as the level of vdelay in ns.
 * The aggressed swing is read back through vswing, and aggressor = 0
 * gives the zero-amplitude control (make control).
+.func  agg_edge(x)  {min(max(x / 0.2, 0), 1)}
+.func  agg_wrap(x)  {x - 10.309 * floor(x / 10.309)}
 .param amplitude = 0
 .param aggressor = 0.05
 .param phase     = {aunif(0.5, 0.5)}
 vsup   vsup 0    {vdd}
-vagg   vagg vsup pulse({-amplitude/2} {amplitude/2} {phase*10.309n} 200p 200p 4.9545n 10.309n)
+vdelay agg_delay 0 {phase * 10.309}
+bagg   vagg vsup v = {amplitude} * (time * 1e9 < v(agg_delay) ? -0.5 :
++      agg_edge(agg_wrap(time * 1e9 - v(agg_delay))) - agg_edge(agg_wrap(time * 1e9 - v(agg_delay)) - 5.1545) - 0.5)
+rdelay agg_delay 0 1meg
 rsup   vagg vdda 1
 vswing swing_level 0 {aggressor}
 rswing swing_level 0 1meg
@@ -46,18 +53,25 @@ rtemp temperature 0 1meg
 * ----------------------------------------------------------------------
 * Step pacer
 * ----------------------------------------------------------------------
-* A sine on an isolated node holds the step near 5 ps through each race
-* and leaves the rest of the period to the truncation-error control.
-* Its frequency and window are set from a calibration response below,
-* 32 cycles a race, so that slow corners with slow edges take fewer.
-* The frequency is the level of vrate in GHz, so that alter can change
-* it without a reset.
+* Three sines 120 deg apart on isolated nodes hold the step near 5 ps
+* through each race and leave the rest of the period to the
+* truncation-error control. The frequency and window are set from a
+* calibration response below, 24 cycles a race, so that slow corners
+* with slow edges take fewer steps.
+* One sine let the step swing between its crests and zeros. At tt it
+* needed 32 cycles a race and reltol = 1e-4 for a delta error of
+* 0.47 ps against a run at twice the pacer and half the tolerance. Three
+* at 24 cycles and reltol = 3e-4 leave 0.34 ps in 65% of its Newton
+* iterations (doc/design_notes.rst, section 3).
 .param pace_ghz    = 12
 .param race_window = 5n
-vwin  win  0 pulse(0 1 {first_launch - 0.2n} 20p 20p {race_window} {period})
-vrate rate 0 {pace_ghz}
-bpace pace 0 v = v(win) * sin(6.2831853e9 * v(rate) * time)
-cpace pace 0 1p
+vwin   win   0 pulse(0 1 {first_launch - 0.2n} 20p 20p {race_window} {period})
+bpace1 pace1 0 v = v(win) * sin({6.2831853e9 * pace_ghz} * time)
+bpace2 pace2 0 v = v(win) * sin({6.2831853e9 * pace_ghz} * time + 2.0943951)
+bpace3 pace3 0 v = v(win) * sin({6.2831853e9 * pace_ghz} * time + 4.1887902)
+cpace1 pace1 0 1p
+cpace2 pace2 0 1p
+cpace3 pace3 0 1p
 
 * The default solver is kept. With the extracted array, KLU took four
 * times the Newton iterations of this transient and three times its CPU.
@@ -75,22 +89,14 @@ let pacer = 12
 let pacer_half = 24
 let swing = 0.05
 let window = 5e-9
-let window_start = first_launch - 0.2e-9
-
-* aggressor settings for alter
-* Every use of phase draws anew, so its one value is read back from
-* vagg. A vector keeps every digit of it, where $& would keep six.
-let quiet_pulse = @vagg[pulse]
-let aggressed_pulse = @vagg[pulse]
-
-* A reset clears the save list, and every node would then be kept.
-save v(xdut.vreg) v(vdda) v(resp) v(resp_b) v(xdut.xcore.t16) v(xdut.xcore.b16) v(temperature) v(vsup) v(swing_level)
+let stop = first_launch + 10e-9
 
 * race window and pacer from one quiet response
 * The window ends 0.25 ns after the later arbiter input plus 5%. That
 * also covers the nominal condition, whose race is within 7% of the
 * corner's (slower at ff_hot, faster at ss_cold).
-let stop = first_launch + 10e-9
+option reltol=3e-4
+save v(xdut.vreg) v(xdut.xcore.t16) v(xdut.xcore.b16) v(swing_level)
 tran 10p $&stop 0 1n
 let swing = v(swing_level)[0]
 meas tran vr find v(xdut.vreg) at=$&first_launch
@@ -109,40 +115,39 @@ if race_t > 0
   end
 end
 let window = 1.05 * race_end + 0.45e-9
-let pacer = 32e-9 / race_end
+let pacer = 24e-9 / race_end
 let pacer_half = 2 * pacer
-let aggressed_pulse[0] = -swing / 2
-let aggressed_pulse[1] = swing / 2
-
-* parameters for the nominal condition's reset, sources at once
 alterparam race_window = $&window
 alterparam pace_ghz = $&pacer
-alter @vwin[pulse] = [ 0 1 $&window_start 20p 20p $&window $&period ]
-alter vrate dc = $&pacer
 echo "# race window $&window s, pacer $&pacer GHz, aggressor $&swing V" >> races.txt
 
-* aggressed, quiet, half tolerance, nominal
-* Only sources change up to the nominal condition, so alter stands in
-* for a reset. The half-tolerance races double the pacer and halve
-* reltol, and run after the quiet ones because only the nominal
-* condition's reset restores the netlist's reltol.
+* aggressed, half tolerance, quiet, nominal
+* Every condition starts with a reset, because a transient repeated
+* after alter took 11 to 18% more CPU for the same iterations. A reset
+* restores the netlist's options, so reltol is set after it. The
+* half-tolerance races double the pacer and halve reltol.
 while condition < 4
   let count = 32
   let run = 1
   if condition = 0
     set name = aggressed
-    alter @vagg[pulse] = aggressed_pulse
+    alterparam amplitude = $&swing
+    reset
+    option reltol=3e-4
   end
   if condition = 1
-    set name = quiet
-    alter @vagg[pulse] = quiet_pulse
-  end
-  if condition = 2
     set name = half
     let count = 2
-    alter @vagg[pulse] = aggressed_pulse
-    alter vrate dc = $&pacer_half
-    option reltol=5e-5
+    alterparam pace_ghz = $&pacer_half
+    reset
+    option reltol=1.5e-4
+  end
+  if condition = 2
+    set name = quiet
+    alterparam pace_ghz = $&pacer
+    alterparam amplitude = 0
+    reset
+    option reltol=3e-4
   end
   if condition = 3
     set name = nominal
@@ -156,15 +161,17 @@ while condition < 4
     if run = 1
       alterparam vdd = 1.8
       reset
+      option reltol=3e-4
       option temp=27
-      save v(xdut.vreg) v(vdda) v(resp) v(resp_b) v(xdut.xcore.t16) v(xdut.xcore.b16) v(temperature) v(vsup) v(swing_level)
     end
   end
 
   if run = 1
     * The run ends just after the last capture, because the falling edge
-    * and idle time after it decide nothing.
+    * and idle time after it decide nothing. A reset clears the save
+    * list, and every node would then be kept.
     let stop = first_launch + (count - 1) * period + launch_high + 0.1e-9
+    save v(xdut.vreg) v(vdda) v(resp) v(resp_b) v(xdut.xcore.t16) v(xdut.xcore.b16) v(temperature) v(vsup) v(agg_delay)
     tran 10p $&stop 0 1n
     if condition = 0
       let value = v(vsup)[0]
@@ -174,7 +181,8 @@ while condition < 4
     end
     let value = v(temperature)[0]
     let supply = v(vsup)[0]
-    echo "# $name at $&supply V and $&value C" >> races.txt
+    let delay = v(agg_delay)[0]
+    echo "# $name at $&supply V and $&value C, aggressor delay $&delay ns" >> races.txt
 
     let r = 0
     while r < count

@@ -195,7 +195,9 @@ def run_flow(folder):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    cores = os.environ.get("NUM_CORES") or str(len(os.sched_getaffinity(0)))
+    # One thread gives the same result in a third of the CPU of eight, and
+    # keeps the figures from following the machine's core count.
+    cores = "1"
     environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=cores)
     # yosys-abc hangs under a dumb or missing terminal type
     if environment.get("TERM", "dumb") == "dumb":

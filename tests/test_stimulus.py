@@ -38,8 +38,9 @@ def edges(points):
 
 def aggressor_period():
     deck = (stimulus.ROOT / "benches" / "reliability.sp").read_text()
-    match = re.search(r"^vagg .*pulse\((.*)\)$", deck, re.MULTILINE)
-    return float(match.group(1).split()[-1].rstrip("n")) * 1e-9
+    match = re.search(r"^\.func\s+agg_wrap\(x\)\s+\{x - (\S+) \* floor\(x / (\S+)\)\}$", deck, re.MULTILINE)
+    assert match and match.group(1) == match.group(2)
+    return float(match.group(1)) * 1e-9
 
 
 def phase_gaps(period, aggressor):
