@@ -140,9 +140,10 @@ the reset state 0xACE1, so the challenges repeat after 65,535 responses.
 =============================
 
 The figures below come from the CI run of `signoff run
-signoff/guess-race.toml` on a clean clone (commit "List the
-sub-threshold variant as later work", 42 min on eight cores), with the
-fixed seeds that signoff sets. The netlist column says whether a figure comes
+signoff/guess-race.toml` on a clean clone (commit "Reliability bench
+on a three-phase pacer at reltol 3e-4, a breakpoint-free aggressor and a
+reset per condition; logic flow on one thread", 88 min on two cores),
+with the fixed seeds that signoff sets. The netlist column says whether a figure comes
 from the extracted layout of the core (gr_core and gr_arbiter extracted
 for capacitance, with gr_ldo, gr_rspup and the kit's standard cells at
 transistor level) or from the schematic. The corners are tt (1.8 V,
@@ -174,13 +175,13 @@ ff_hot (ff, 1.98 V, 85 C, low).
    * - Flip rate against 1.8 V, 27 C
      - 6% mean
      - 0%
-     - 3.91%
+     - 4.30%
      - 2.73%
      - extracted, 8
    * - Added flip rate, aggressor on VDDA
      - 2% mean (1% stretch)
      - 0%
-     - 0%
+     - 0.39%
      - 0%
      - extracted, 8
    * - Path-difference sigma
@@ -245,9 +246,9 @@ ff_hot (ff, 1.98 V, 85 C, low).
      - schematic
    * - Numerical change of a delta (own)
      - 0.01 ps
-     - 0.49 ps, not met
-     - 0.56 ps, not met
-     - 0.097 ps, not met
+     - 0.30 ps, not met
+     - 0.45 ps, not met
+     - 0.12 ps, not met
      - extracted, 8
    * - Logic in the whole circuit, errors
      - 0 (own)
@@ -405,7 +406,7 @@ The following must be observed.
   sigma) and the extracted systematic skew (about 1.3 ps at tt, both in
   section 4) are small against the path
   difference sigma, so uniformity stays near 50%.
-* Responses flip between reads, at up to 3.9% (mean of ss_cold, 12.5% the worst of 8 instances at ff_hot) at a corner against
+* Responses flip between reads, at up to 4.3% (mean of ss_cold, 12.5% the worst of 8 instances at ff_hot) at a corner against
   a read at 1.8 V and 27 C. An identity or a key must therefore be
   built with error correction or helper data sized for that rate and
   for the noise flips, whose estimate is up to 2.2% (ff_hot).

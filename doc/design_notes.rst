@@ -91,13 +91,18 @@ around it.
   half-tolerance reltol is set after the reset, and save is given
   before every transient, because a run that kept every node grew to
   2.5 GB.
-- KLU gives the same deltas (within 5 fs) about a fifth faster. It is
-  used in every transient bench and never for .noise.
+- KLU gave the same deltas (within 5 fs) about a fifth faster on the
+  first cut's schematic, but on the extracted array it took four times
+  the Newton iterations (section 4, failure 15), so the default solver
+  is used in every bench.
 
-The pacer runs at 32 cycles a race, set from a calibration response at
-the start of each reliability run (about 12 GHz at tt, 8 GHz at ss_cold
-and 16 GHz at ff_hot), and its window ends 0.25 ns after the race plus
-5%. The quiet and aggressed runs share the pacer, so most of its error
+The first pacer was one sine at 32 cycles a race, set from a
+calibration response at the start of each reliability run (about 12 GHz
+at tt, 8 GHz at ss_cold and 16 GHz at ff_hot), with its window ending
+0.25 ns after the race plus 5%. The figures below are that pacer's. It
+was replaced by three sines 120 deg apart at 24 cycles a race and reltol
+= 3e-4 under the pacer (section 3), which keep the step more even
+through each race. The quiet and aggressed runs share the pacer, so most of its error
 cancels in the figure that matters, the change of a delta under the
 aggressor. That change was compared with a 32 GHz run on five races.
 
@@ -127,7 +132,8 @@ share for numerics. At ss_cold the rule gives 8 GHz, and the
 half-tolerance repeat moved a delta by up to 0.42 ps there, which bounds
 the share at about 0.4% (sigma 77 ps), over the plan's 0.2%. Such flips
 can only add to the measured added flip rate, which was 0% at every
-corner. The function bench judges only races led by 20 ps or more and
+corner on the first cut's schematic (section 5 gives the extracted
+array's). The function bench judges only races led by 20 ps or more and
 uses 8 GHz. The hd bench runs without a pacer, because a numerical
 error of a few ps can only move a race within a few ps of a tie.
 
@@ -135,12 +141,15 @@ error of a few ps can only move a race within a few ps of a tie.
 ===========
 
 The ledger below was measured in one `.ci/run` on a clean clone (commit
-"List the sub-threshold variant as later work") with an empty HOME, on
-all eight of this machine's cores, under /usr/bin/time. The CPU of every
-ngspice process was read from /proc once a second during the run, by a
-script kept outside the repository, so a run's figure may be short by up
-to a second. A run is one sample at one corner. The model's runs are
-the sums of their ten decks.
+"Reliability bench on a three-phase pacer at reltol 3e-4, a
+breakpoint-free aggressor and a reset per condition; logic flow on one
+thread") with an empty HOME, held to two of this machine's eight cores
+by taskset as a 2-core CI machine would run it, under /usr/bin/time.
+signoff ran two simulations at a time. The CPU of every ngspice process
+was read from /proc once a second during the run, by a script kept
+outside the repository, so a run's figure may be short by up to a
+second. A run is one sample at one corner. The model's runs are the
+sums of their ten decks.
 
 .. list-table::
    :header-rows: 1
@@ -151,117 +160,192 @@ the sums of their ten decks.
      - Longest run
    * - reliability
      - 8 at each corner
-     - 12,151 s
-     - 598 s (ss_cold)
+     - 5,403 s (tt 1,338, ss_cold 1,898, ff_hot 2,168)
+     - 292 s (ff_hot)
    * - model
      - 2 at each corner
-     - 1,204 s
-     - 255 s (ss_cold)
+     - 967 s
+     - 44 s a deck
    * - hd
      - 2 at tt, two decks each
-     - 1,168 s
-     - 305 s a deck
+     - 835 s
+     - 219 s a deck
    * - path_mismatch
      - 64 at tt, 32 at each extreme
-     - 673 s
+     - 709 s
      - 8 s
    * - arbiter_offset
      - 16 at each corner
-     - 619 s
-     - 14 s
+     - 562 s
+     - 13 s
    * - function
      - 2 at each corner
-     - 553 s
-     - 113 s (ss_cold)
+     - 443 s
+     - 91 s (ss_cold)
    * - sequence
      - 2 at tt
-     - 326 s
-     - 166 s
-   * - logic_flow
-     - 1
-     - 253 s (the flow's own logs)
-     - 253 s
+     - 289 s
+     - 145 s
    * - current
      - 2 at tt
-     - 129 s
-     - 67 s
+     - 105 s
+     - 56 s
    * - path_skew
      - 3
-     - 97 s
+     - 94 s
      - 33 s
    * - gr_core.toml core_skew
      - 3
-     - 85 s
-     - 31 s
+     - 82 s
+     - 29 s
    * - arbiter, ldo_loop, ldo_startup, arbiter_tie
      - 3 each
-     - 66 s
+     - 68 s
      - 12 s
    * - faults (qb_load, qb_load_model, ota_swap, core_open, lfsr_tap)
      - 3, 2, 3, LVS and 1
-     - 310 s
-     - 133 s (qb_load_model)
-   * - logic_tb, DRC, LVS, extraction, pytest, scripts
+     - 307 s
+     - 32 s a deck (qb_load_model)
+   * - logic_flow, logic_tb, DRC, LVS, extraction, pytest, scripts
      - 
-     - about 310 s
+     - about 345 s (the rest of the total)
      - 
 
-The whole run took 17,816 s of user and 133 s of system CPU, 17,949 s in
-all, and 42 min 1 s of wall time. It misses the budget of 13,000 CPU-s
-by 4,949 s, about 2 h 30 min on a 2-core CI machine. The earlier runs
-without the model and the logic took 14,374 s (four cores) and
-15,476 s (eight cores). The flow ran on every core in this run and took
-253 CPU-s. Run on one thread (NUM_CORES=1 in guessrace/logic.py, tried
-after the CI run and not committed), it gave the same slack, cells and
-area in 74 CPU-s (`signoff sim signoff/guess-race.toml logic_flow
---corner tt`). With it the run would take about 17,770 s, and the flow's
-result would no longer follow the core count of the machine.
+The whole run took 10,097 s of user and 112 s of system CPU, 10,208 s in
+all, and 1 h 28 min 9 s of wall time, with exit 0 and SIGNOFF OPEN. It
+is within the budget of 13,000 CPU-s and the 120 minutes of a 2-core CI
+machine. Its values.csv differs from that of the earlier runs only in
+the reliability rows.
 
-A second clean-clone run after the last change to the sources (commit
-"Reasons for the flow's floorplan and load, runs named for the
-datasheet's figures") gave the same values.csv, SIGNOFF OPEN with exit 0,
-in 39 min 3 s and 16,612 s of CPU (16,484 s user, 128 s system). Its
-longest run was again reliability at ss_cold sample 6 (552 s), the
-reliability bench took 11,203 s, the model 1,042 s (129 to 218 s a run)
-and the flow 243 s. The CPU of the same decks varies by about 8% between
-runs on this machine.
+The earlier clean-clone runs used all eight cores and the first
+reliability deck. They took 17,949 s (42 min 1 s) and 16,612 s (39 min
+3 s), of which the reliability bench took 12,151 s and 11,203 s. Part of
+the drop comes from the deck and part from running two simulations at a
+time, because on this machine a run's CPU grows with the number of runs
+beside it. The same reliability deck at tt took 120 s beside one other
+run, 132 s beside two and 144 s beside five to seven. Run side by side
+at ss_cold sample 1, the committed deck took 224 s and the first deck
+351 s, 36% less. The eight ss_cold samples of the committed deck took
+3,026 s when run together (`signoff sim signoff/guess-race.toml
+reliability --corner ss_cold -j 8`), against 3,997 s for the first deck
+in the second eight-core CI run and 1,898 s in this one. A whole
+eight-core run of the committed sources was not made.
 
-These were tried on the reliability bench, which holds three quarters of
-the total, each with the same samples and responses.
+These were tried on the reliability bench, which held two thirds of the
+total in the eight-core runs, each with the same samples and responses.
 
 1. A response period of 65.8 ns in place of 100 ns, with LAUNCH high for
    10 ns and the challenge changed 15 ns after each launch. The period is
    6.38 cycles of the 97 MHz aggressor, so its phase does not repeat
    within 32 responses, and VREG was within 3.5 mV of its idle level at
-   every launch (vreg_launch_mv, at most 1.24 mV at tt, 0.37 mV at
-   ss_cold and 3.50 mV at ff_hot in the CI run). At ff_hot the 100 ns
-   period leaves the same 3.1 mV, and only a 300 ns period returns to
-   idle. Run side by side on the schematic, a sample took 5 to 7% less
-   CPU than with the 100 ns period (217 s against 233 s at tt), because
-   the time between races holds few steps (113 of 1,229 time points a
-   response at tt). The shorter period is kept.
-2. alter of the aggressor and pacer sources in place of reset for the
-   aggressed, quiet and half-tolerance conditions, which the CI deck
-   uses. Run side by side on the schematic at ff_hot, it took 397 s
+   every launch (vreg_launch_mv). At ff_hot the 100 ns period leaves the
+   same 3.1 mV, and only a 300 ns period returns to idle. Run side by
+   side on the schematic, a sample took 5 to 7% less CPU than with the
+   100 ns period (217 s against 233 s at tt), because the time between
+   races holds few steps. Kept.
+2. alter of the aggressor and pacer sources in place of a reset for each
+   condition. Run side by side on the schematic at ff_hot, it took 397 s
    against 361 s with a reset before each condition, because a transient
    repeated after alter took 11 to 18% more CPU for the same iterations.
-   The reset version was measured after the CI run above and is not in
-   the committed deck yet. It would save about a tenth of the
-   reliability bench, which still leaves the budget missed.
+   The deck now resets before every condition.
 3. Joining the extraction's parallel fingers (section 8), which took
    path_skew from 36.4 s to 24.8 s.
 4. The default solver in place of KLU for the long transients on the
    extracted array (section 4, failure 15), which took a function run
-   from 215 s to 83 s. A reliability run at tt took 700 to 790 s with
-   KLU in a CI run that was stopped for it, and 350 to 440 s without.
+   from 215 s to 83 s.
+5. The pacer's shape and the tolerance under it. The table gives the
+   aggressed condition of tt sample 1 (32 races and the calibration
+   response), run with plain ngspice and `rusage` on the composed deck
+   of the second eight-core CI run, with the pacer and reltol changed. Up to eight such
+   runs shared the machine, so Newton iterations are compared in place
+   of CPU. The first error column is the largest change of a delta when
+   the run is repeated at twice the pacer and half reltol, as the row
+   reliability_numerics measures it. The second is the largest
+   difference from two sines at 64 cycles and reltol = 5e-5.
 
-The reliability runs on the extraction still cost about 1.9 times their
-schematic runs with KLU (211 s a run at tt). Grounding the coupling
-capacitors between signal nets brought KLU's Newton iterations back to
-the schematic's, but it drops the coupling between the two racing paths
-(0.63 fF between t0 and b0), so it was not used. The pacer rate is held
-by the numerics (section 5), and the samples and responses are set by
-the specification, so the budget stays missed and is recorded here.
+   .. list-table::
+      :header-rows: 1
+
+      * - Pacer, cycles a race
+        - reltol
+        - Newton iterations
+        - Half-tolerance change
+        - Against 64 cycles
+      * - none
+        - 1e-4
+        - 65,077
+        - not run
+        - 12.4 ps
+      * - one sine, 32 (the first deck)
+        - 1e-4
+        - 150,658
+        - 0.47 ps
+        - 0.46 ps
+      * - two sines 90 deg apart, 32
+        - 1e-4
+        - 169,057
+        - 0.12 ps
+        - 0.12 ps (its own half-tolerance run)
+      * - two sines, 24
+        - 1e-4
+        - 141,283
+        - 0.21 ps
+        - 0.22 ps
+      * - two sines, 20
+        - 1e-4
+        - 128,027
+        - 0.45 ps
+        - 0.47 ps
+      * - three sines 120 deg apart, 20
+        - 1e-4
+        - 131,793
+        - 0.22 ps
+        - 0.24 ps
+      * - three sines, 16
+        - 1e-4
+        - 117,816
+        - 0.36 ps
+        - 0.38 ps
+      * - three sines, 20
+        - 2e-4
+        - 107,904
+        - 0.35 ps
+        - 0.39 ps
+      * - three sines, 24 (kept)
+        - 3e-4
+        - 98,392
+        - 0.34 ps
+        - 0.37 ps
+      * - three sines, 20
+        - 3e-4
+        - 89,847
+        - 0.43 ps
+        - 0.46 ps
+      * - three sines, 20
+        - 1e-3
+        - 52,004
+        - 2.39 ps
+        - 2.57 ps
+
+   About a quarter of the time points were rejected by the
+   truncation-error test with any pacer, so the steps are set by the
+   circuit's edges as much as by the pacer. Three sines at 24 cycles and
+   reltol = 3e-4 were kept. They use 65% of the first deck's iterations
+   and halve its error against the 64-cycle run.
+6. The aggressor as a B source in place of a PULSE source, with the same
+   trapezoid, so that its corners set no breakpoints. With three sines
+   at 20 cycles it took 121,905 iterations against 131,793, and the
+   half-tolerance change was 0.22 ps in both. Kept.
+7. Not kept: `bypass=1` (deltas 3.1 ps from the 64-cycle run), trtol = 1 without a pacer (116,947 iterations and
+   1.07 ps), Gear integration (199,655 iterations against 141,283 with
+   two sines at 24 cycles), and itl4 = 30 or 100 (the same iterations,
+   so no time point failed to converge within ten).
+8. The logic flow on one thread (guessrace/logic.py). It gave the same
+   slack, cells and area in 74 CPU-s against 243 CPU-s on eight.
+9. Not kept: grounding the coupling capacitors between signal nets of
+   the extraction. It brought KLU's Newton iterations back to the
+   schematic's, but drops the coupling between the two racing paths
+   (0.63 fF between t0 and b0).
 
 4. Design failures
 ==================
@@ -359,6 +443,13 @@ Each failure met so far is listed with its cause and fix.
     not checked. The buffers are now named xrt and xrb, and the renamed
     deck gave the same offsets in the CI run (1.41, 1.84 and 1.23 ps
     sigma).
+19. The reliability deck's first version with a reset before every
+    condition kept the tail of the old nominal block, whose extra end
+    closed the condition loop early. Each pass then reset the circuit
+    without a transient, and a run at ss_cold reset 1,579 times in 8
+    minutes without a race. The tail was removed. The records now carry
+    each condition's aggressor delay, which showed the same delay after
+    every reset.
 
 5. Rows not met
 ===============
@@ -366,30 +457,39 @@ Each failure met so far is listed with its cause and fix.
 reliability_numerics is a row of the project's own. It holds the
 largest change of a delta when two aggressed races are repeated with the
 pacer doubled and reltol halved to 0.01 ps in every sample. Its figure,
-the worst of eight samples, was 0.49 ps at tt, 0.56 ps at ss_cold and
-0.097 ps at ff_hot, with 32 pacer cycles a race, on the extracted array
-in the CI run of section 3. On the first cut's schematic it was 0.42 ps at
-ss_cold and 0.080 ps at ff_hot. These attempts were made.
+the worst of eight samples on the extracted array, was 0.30 ps at tt,
+0.45 ps at ss_cold and 0.12 ps at ff_hot in the CI run of section 3, with
+three pacer sines at 24 cycles a race and reltol = 3e-4. These attempts
+were made.
 
 1. No pacer, reltol = 1e-4 and 5e-5: deltas moved by picoseconds.
 2. Breakpoints every 2 ps: 0.017 ps from the converged delta, at 2.8
    times the points of a 2 ps cap.
-3. Pacer at 32 GHz against 64 GHz: 0.0023 to 0.0075 ps, which meets the
-   row, but a reliability response then costs about 15 s at tt, and the
-   three corners about 400 CPU-minutes, over the 45-minute limit of CI
-   on eight cores.
-4. Pacer at 32 cycles a race on the first cut's schematic, with KLU:
+3. One pacer sine at 32 GHz against 64 GHz: 0.0023 to 0.0075 ps, which
+   meets the row, but a reliability response then costs about 15 s at
+   tt, and the three corners about 400 CPU-minutes, over the 45-minute
+   limit of CI on eight cores.
+4. One sine at 32 cycles a race on the first cut's schematic, with KLU:
    up to 0.080 ps at ff_hot and 0.42 ps at ss_cold, where it runs at
    8 GHz.
-5. Pacer at 32 cycles a race on the extracted array with the default
-   solver, as in CI: 0.49 ps at tt, 0.56 ps at ss_cold and 0.097 ps at
-   ff_hot.
+5. One sine at 32 cycles a race on the extracted array with the default
+   solver: 0.49 ps at tt, 0.56 ps at ss_cold and 0.097 ps at ff_hot, in
+   the eight-core CI runs of section 3.
+6. Three sines at 24 cycles a race with reltol = 3e-4 under the pacer,
+   as in CI now: 0.30 ps at tt, 0.45 ps at ss_cold and 0.12 ps at ff_hot,
+   in two thirds of the iterations of attempt 5 (section 3).
 
 The row stays pending. What it protects is the numerical share of the
 added flips. By the rule of section 2 the CI figures bound it at about
-0.4% at tt (extracted sigma 96.3 ps) and 0.6% at ss_cold (schematic
-sigma 77.6 ps, the extracted one not having been run there), and no
-added flip was seen at any corner.
+0.3% at tt (extracted sigma 96.3 ps) and 0.5% at ss_cold (schematic
+sigma 77.6 ps, the extracted one not having been run there). The one
+added flip of the CI run lies inside that band. It is ss_cold sample 4,
+response 7, a race led by the top path by 2.60 ps quiet and 2.44 ps
+aggressed, which sits at that die's arbiter threshold and reads as a
+top win quiet and a bottom win aggressed. The deck with one sine gave
+2.62 and 2.50 ps there and read both as top wins. The two decks differ
+by less than the half-tolerance change of 0.45 ps at ss_cold, so this
+flip can be numerical.
 
 6. Budgets of the plan
 ======================

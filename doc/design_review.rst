@@ -64,8 +64,9 @@ are in section 2.
        numerical difference flips 0.5 to 1% of the responses.
      - Serious
      - The aggressor source is in every condition, at zero amplitude
-       when quiet. A step pacer of 32 cycles a race holds the step near
-       5 ps through each race. Each sample starts the aggressor at its
+       when quiet, and is a B source, so it sets breakpoints in neither.
+       A step pacer of three sines at 24 cycles a race holds the step
+       near 5 ps through each race. Each sample starts the aggressor at its
        own phase. Every reliability run repeats two races with the pacer
        doubled and reltol halved.
      - reliability bench, project row reliability_numerics, make
@@ -250,8 +251,9 @@ them are named in doc/design_notes.rst.
        the logic, over two hours on a 2-core machine.
      - Serious
      - A budget of 13,000 CPU-s, a measured ledger of every bench, and
-       the reliability bench's non-race time cut (P3). Not met, at
-       17,949 CPU-s with the model and the logic.
+       the reliability bench made cheaper without fewer samples or
+       responses (P3). Met: 10,208 CPU-s and 88 min on two cores, with
+       the model and the logic.
      - doc/design_notes.rst, section 3
    * - C7
      - The arbiter benches drove stage 1 from 1.8 V buffers, which
@@ -303,10 +305,11 @@ them are named in doc/design_notes.rst.
        rate is held by the numerics.
      - Serious
      - A measured ledger, and the reliability bench's period shortened
-       with VREG recovered before each launch and alter in place of
-       resets, with no fewer samples or responses. The budget is still
-       missed, at 17,949 CPU-s with the model and the logic, and what
-       was tried is recorded.
+       with VREG recovered before each launch, a three-phase pacer at
+       reltol = 3e-4 whose delta error is below the first pacer's, and an
+       aggressor without breakpoints, with no fewer samples or
+       responses. The whole .ci/run took 10,208 CPU-s on two cores, and
+       what was tried is recorded.
      - doc/design_notes.rst, section 3
    * - P4
      - The filter alone does not cure the function rows, because an

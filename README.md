@@ -27,9 +27,11 @@ benches that hold it simulate its capacitance-only extraction. gr_ldo and
 gr_rspup are schematics with estimated wire loads. hd and path_mismatch
 run on the committed schematics, as the specification sets. Every figure
 below comes from the CI run of `signoff run signoff/guess-race.toml` on a
-clean clone (commit "List the sub-threshold variant as later work"),
-with the fixed seeds that signoff sets, unless its row
-names another run. signoff's table labels the extracted rows "on the
+clean clone (commit "Reliability bench on a three-phase pacer at reltol
+3e-4, a breakpoint-free aggressor and a reset per condition; logic flow
+on one thread"), with the fixed seeds that signoff sets, unless its row
+names another run. Only the reliability rows differ from the earlier
+clean-clone runs. signoff's table labels the extracted rows "on the
 schematic", because their benches also hold the undrawn regulator, level
 shifters and kit standard cells. A figure marked "not met" is listed in
 signoff/pending.
@@ -38,8 +40,8 @@ signoff/pending.
 |---|---|---|---|
 | function_tt | 0 errors | 0 errors, 2 samples | extracted core |
 | function_corners | 0 errors | 0 at tt, ss_cold and ff_hot, 2 samples each | extracted core |
-| flip_rate | 6% or less (mean) | 0% tt, 3.91% ss_cold, 2.73% ff_hot, 8 samples of 32 responses | extracted core |
-| added_flip | 2% or less | 0% at every corner | extracted core |
+| flip_rate | 6% or less (mean) | 0% tt, 4.30% ss_cold, 2.73% ff_hot, 8 samples of 32 responses | extracted core |
+| added_flip | 2% or less | 0% tt, 0.39% ss_cold (one response of 256, within the numerical band), 0% ff_hot | extracted core |
 | added_flip_stretch | 1% or less | same figure | extracted core |
 | sigma (path difference) | no limit | 54.3 ps tt (64 samples), 77.6 ps ss_cold, 29.0 ps ff_hot (32) | schematic |
 | skew, all-zero and all-one | 0.25 sigma | 1.256 ps tt, 1.849 ps ss_cold, 0.809 ps ff_hot (0.023 to 0.028 sigma) | extracted core |
@@ -56,7 +58,7 @@ signoff/pending.
 | ldo_startup | 10 us or less | 0.81 tt, 0.91 ss_cold, 0.74 ff_hot | schematic |
 | hd_inter | 42% to 58% | 55.4% and 52.9%, 6 instances a sample, 16 challenges | schematic |
 | core_area | no limit | 1543.5 um2 (163.0 um by 9.47 um) | layout |
-| reliability_numerics (own row) | 0.01 ps | not met: 0.49 ps tt, 0.56 ps ss_cold, 0.097 ps ff_hot | extracted core |
+| reliability_numerics (own row) | 0.01 ps | not met: 0.30 ps tt, 0.45 ps ss_cold, 0.12 ps ff_hot | extracted core |
 | model_sigma_tt | no limit | 61.9 ps, mean of 2 samples of 8 core copies | model from the extracted core |
 | model_agreement (goal) | 25% | 14% against the schematic sigma of 54.3 ps | model against schematic |
 | model_hd (stretch) | 48% to 52% | 48.63% to 49.07% at the three corners, 2 samples each | model from the extracted core |
@@ -116,15 +118,14 @@ missed, as signoff sim does for any missed row.
 
 ## 3. Simulation cost
 
-`.ci/run` on a clean clone (commit "List the sub-threshold variant as
-later work"), with an empty HOME and all eight of this machine's cores,
-took 42 min 1 s and 17,949 s of CPU, two thirds of it in the reliability
-bench. A second clean-clone run, after the last change to the sources
-(commit "Reasons for the flow's floorplan and load, runs named for the
-datasheet's figures"), gave the same figures in 39 min 3 s and 16,612 s
-of CPU. Both are over the 13,000 CPU-s budget of a 2-core CI machine,
-which stands in signoff/pending. doc/design_notes.rst, section 3, gives
-each bench's measured time and what was tried.
+`.ci/run` on a clean clone (commit "Reliability bench on a three-phase
+pacer at reltol 3e-4, a breakpoint-free aggressor and a reset per
+condition; logic flow on one thread"), with an empty HOME and held to
+two of this machine's cores as a 2-core CI machine would run it, took
+1 h 28 min 9 s and 10,208 s of CPU, within the budget of 13,000 CPU-s.
+Half of it is the reliability bench. doc/design_notes.rst, section 3,
+gives each bench's measured time, the earlier eight-core runs and what
+was tried.
 
 ## 4. Files
 
