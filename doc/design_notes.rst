@@ -256,7 +256,8 @@ total in the eight-core runs, each with the same samples and responses.
 5. The pacer's shape and the tolerance under it. The table gives the
    aggressed condition of tt sample 1 (32 races and the calibration
    response), run with plain ngspice and `rusage` on the composed deck
-   of the second eight-core CI run, with the pacer and reltol changed. Up to eight such
+   of the second eight-core CI run (extracted array), with the pacer and
+   reltol changed. Up to eight such
    runs shared the machine, so Newton iterations are compared in place
    of CPU. The first error column is the largest change of a delta when
    the run is repeated at twice the pacer and half reltol, as the row
@@ -333,7 +334,12 @@ total in the eight-core runs, each with the same samples and responses.
    reltol = 3e-4 were kept. They use 65% of the first deck's iterations
    and halve its error against the 64-cycle run.
 6. The aggressor as a B source in place of a PULSE source, with the same
-   trapezoid, so that its corners set no breakpoints. With three sines
+   trapezoid, so that its corners set no breakpoints. Because the
+   trapezoid is now an expression of the deck's own, the reliability
+   post script prints the span of VDDA over the 32 aggressed captures
+   (vdda_swing_mv, 50.0 mV in every sample of the CI run) and fails a
+   run where it is under 0.8 of the aggressor or where VDDA moves by
+   more than 5 mV over the quiet captures. With three sines
    at 20 cycles it took 121,905 iterations against 131,793, and the
    half-tolerance change was 0.22 ps in both. Kept.
 7. Not kept: `bypass=1` (deltas 3.1 ps from the 64-cycle run), trtol = 1 without a pacer (116,947 iterations and

@@ -8,6 +8,7 @@ lines and exits non-zero when the records are missing or garbled."""
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -19,6 +20,11 @@ REFERENCE_VDD = 1.8
 REFERENCE_TEMP = 27.0
 HD_DIES = 6
 HD_CHALLENGES = 16
+
+# The aggressed captures fall at 32 phases of the aggressor, so VDDA must
+# span most of its swing across them, and stay still when quiet.
+AGGRESSED_SPAN_SHARE = 0.8
+QUIET_SPAN_LIMIT_MV = 5.0
 
 # Far outside 0 to 100 %, so that no mean over samples can bring a
 # sample with an invalid response back within the row.
@@ -53,6 +59,20 @@ def launch_departure_mv(selection):
     return max(abs(race.vth - idle) for race in races) * 2e3
 
 
+def vdda_span_mv(selection):
+    levels = [race.vdda for race in selection.values()]
+    return (max(levels) - min(levels)) * 1e3
+
+
+def aggressor_level(path):
+    """Aggressor swing in V that the reliability deck read back into its header."""
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"#\s*race window .*aggressor (\S+) V\s*$", line)
+        if match:
+            return records.number(match.group(1), 0)
+    raise records.RecordError(f"{path} holds no aggressor level")
+
+
 def mean_abs_delta(selection):
     leads = [abs(race.delta_ps) for race in selection.values() if race.complete]
     if not leads:
@@ -77,7 +97,7 @@ def function(races, chosen):
     return figures
 
 
-def reliability(races, chosen, vdd, temp):
+def reliability(races, chosen, vdd, temp, aggressor=0.0):
     quiet = records.select(races, "quiet")
     aggressed = records.select(races, "aggressed")
     half = records.select(races, "half")
@@ -90,8 +110,16 @@ def reliability(races, chosen, vdd, temp):
         nominal = quiet
     if set(quiet) != set(aggressed) or set(quiet) != set(nominal):
         raise records.RecordError("conditions hold different races")
+    aggressed_span = vdda_span_mv(aggressed)
+    if aggressed_span < AGGRESSED_SPAN_SHARE * aggressor * 1e3:
+        raise records.RecordError(f"VDDA spans {aggressed_span:.3g} mV over the aggressed "
+                                  f"captures, under {AGGRESSED_SPAN_SHARE:g} of the "
+                                  f"{aggressor * 1e3:.3g} mV aggressor")
+    if vdda_span_mv(quiet) > QUIET_SPAN_LIMIT_MV:
+        raise records.RecordError(f"VDDA spans {vdda_span_mv(quiet):.3g} mV over the quiet captures")
     quiet_bits = bits_of(ordered(quiet))
     return {
+        "vdda_swing_mv": aggressed_span,
         "flip_percent": measure.flip_percent(bits_of(ordered(nominal)), quiet_bits),
         "added_flip_percent": measure.flip_percent(quiet_bits, bits_of(ordered(aggressed))),
         "delta_shift_ps": largest_change(quiet, aggressed),
@@ -158,7 +186,8 @@ def main(argv=None):
             figures = function(races, chosen)
         elif bench == "reliability":
             figures = reliability(races, chosen, float(environment("SIGNOFF_VDD")),
-                                  float(environment("SIGNOFF_TEMP")))
+                                  float(environment("SIGNOFF_TEMP")),
+                                  aggressor_level(folder / RECORD_FILE))
         else:
             figures = hd(races, chosen)
     except (records.RecordError, ValueError) as error:

@@ -294,3 +294,58 @@ def test_post_hd_exits_non_zero_on_a_missing_or_extra_race(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["hd"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def aggressor_races(aggressed_levels, quiet_levels):
+    def race(condition, index, vdda):
+        return records.Race(condition, 0, index, 1.0, 1.001, 1000, 0.7, vdda,
+                            vdda, 0.0, vdda, 0.0)
+    races = []
+    for condition, levels in (("quiet", quiet_levels), ("aggressed", aggressed_levels),
+                              ("half", aggressed_levels[:1])):
+        races += [race(condition, index, level) for index, level in enumerate(levels)]
+    return races
+
+
+def test_aggressor_swing_seen_at_vdda():
+    races = aggressor_races([1.775, 1.8, 1.825, 1.79], [1.8, 1.8, 1.8001, 1.8])
+    figures = post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+    assert figures["vdda_swing_mv"] == pytest.approx(50.0)
+    assert figures["added_flip_percent"] == 0.0
+
+
+def test_flat_aggressed_vdda_fails():
+    races = aggressor_races([1.8, 1.8, 1.8001, 1.8], [1.8, 1.8, 1.8, 1.8])
+    with pytest.raises(records.RecordError, match="aggressed"):
+        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+    assert post.reliability(races, {}, 1.8, 27.0, aggressor=0.0)["vdda_swing_mv"] == pytest.approx(0.1)
+
+
+def test_half_swing_fails():
+    races = aggressor_races([1.7875, 1.8, 1.8125, 1.8], [1.8, 1.8, 1.8, 1.8])
+    with pytest.raises(records.RecordError, match="aggressed"):
+        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+
+
+def test_moving_quiet_vdda_fails():
+    races = aggressor_races([1.775, 1.8, 1.825, 1.79], [1.79, 1.8, 1.81, 1.8])
+    with pytest.raises(records.RecordError, match="quiet"):
+        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+
+
+def test_aggressor_level_from_the_header(tmp_path):
+    path = tmp_path / "races.txt"
+    path.write_text("# reliability races\n"
+                    "# race window 4.04373E-09 s, pacer 9.34962 GHz, aggressor 0.05 V\n")
+    assert post.aggressor_level(path) == pytest.approx(0.05)
+    with pytest.raises(records.RecordError):
+        post.aggressor_level(CASES / "reliability_pairs.txt")
+
+
+def test_reliability_post_fails_without_aggressor_level(tmp_path, monkeypatch, capsys):
+    (tmp_path / "races.txt").write_text((CASES / "reliability_pairs.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert post.main(["reliability"]) == 1
+    assert "no aggressor level" in capsys.readouterr().err
