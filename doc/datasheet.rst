@@ -140,10 +140,9 @@ the reset state 0xACE1, so the challenges repeat after 65,535 responses.
 =============================
 
 The figures below come from the CI run of `signoff run
-signoff/guess-race.toml` on a clean clone (commit "Reliability bench
-on a three-phase pacer at reltol 3e-4, a breakpoint-free aggressor and a
-reset per condition; logic flow on one thread", 88 min on two cores),
-with the fixed seeds that signoff sets. The netlist column says whether a figure comes
+signoff/guess-race.toml` on a clean clone (commit "Reliability post
+checks that the aggressor swings VDDA and the quiet condition does not",
+88 min on two cores), with the fixed seeds that signoff sets. The netlist column says whether a figure comes
 from the extracted layout of the core (gr_core and gr_arbiter extracted
 for capacitance, with gr_ldo, gr_rspup and the kit's standard cells at
 transistor level) or from the schematic. The corners are tt (1.8 V,

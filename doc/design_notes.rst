@@ -231,6 +231,14 @@ reliability --corner ss_cold -j 8`), against 3,997 s for the first deck
 in the second eight-core CI run and 1,898 s in this one. A whole
 eight-core run of the committed sources was not made.
 
+A second two-core clean-clone run, after the swing check of item 6 below
+(commit "Reliability post checks that the aggressor swings VDDA and the
+quiet condition does not"), gave the same values.csv with exit 0 and
+SIGNOFF OPEN, in 1 h 27 min 57 s and 10,220 s of CPU (10,108 s user,
+112 s system). Its reliability bench took 5,484 s, with the longest run
+289 s (ff_hot sample 4), and every aggressed sample printed a
+vdda_swing_mv of 50.0 mV.
+
 These were tried on the reliability bench, which held two thirds of the
 total in the eight-core runs, each with the same samples and responses.
 
@@ -337,7 +345,7 @@ total in the eight-core runs, each with the same samples and responses.
    trapezoid, so that its corners set no breakpoints. Because the
    trapezoid is now an expression of the deck's own, the reliability
    post script prints the span of VDDA over the 32 aggressed captures
-   (vdda_swing_mv, 50.0 mV in every sample of the CI run) and fails a
+   (vdda_swing_mv, 50.0 mV in every sample of the second two-core run) and fails a
    run where it is under 0.8 of the aggressor or where VDDA moves by
    more than 5 mV over the quiet captures. With three sines
    at 20 cycles it took 121,905 iterations against 131,793, and the

@@ -27,10 +27,9 @@ benches that hold it simulate its capacitance-only extraction. gr_ldo and
 gr_rspup are schematics with estimated wire loads. hd and path_mismatch
 run on the committed schematics, as the specification sets. Every figure
 below comes from the CI run of `signoff run signoff/guess-race.toml` on a
-clean clone (commit "Reliability bench on a three-phase pacer at reltol
-3e-4, a breakpoint-free aggressor and a reset per condition; logic flow
-on one thread"), with the fixed seeds that signoff sets, unless its row
-names another run. Only the reliability rows differ from the earlier
+clean clone (commit "Reliability post checks that the aggressor swings
+VDDA and the quiet condition does not"), with the fixed seeds that
+signoff sets, unless its row names another run. Only the reliability rows differ from the earlier
 clean-clone runs. signoff's table labels the extracted rows "on the
 schematic", because their benches also hold the undrawn regulator, level
 shifters and kit standard cells. A figure marked "not met" is listed in
@@ -118,14 +117,13 @@ missed, as signoff sim does for any missed row.
 
 ## 3. Simulation cost
 
-`.ci/run` on a clean clone (commit "Reliability bench on a three-phase
-pacer at reltol 3e-4, a breakpoint-free aggressor and a reset per
-condition; logic flow on one thread"), with an empty HOME and held to
-two of this machine's cores as a 2-core CI machine would run it, took
-1 h 28 min 9 s and 10,208 s of CPU, within the budget of 13,000 CPU-s.
-Half of it is the reliability bench. doc/design_notes.rst, section 3,
-gives each bench's measured time, the earlier eight-core runs and what
-was tried.
+`.ci/run` on a clean clone (commit "Reliability post checks that the
+aggressor swings VDDA and the quiet condition does not"), with an empty
+HOME and held to two of this machine's cores as a 2-core CI machine
+would run it, took 1 h 27 min 57 s and 10,220 s of CPU, within the
+budget of 13,000 CPU-s. Half of it is the reliability bench (5,484 s).
+doc/design_notes.rst, section 3, gives each bench's measured time, the
+earlier eight-core runs and what was tried.
 
 ## 4. Files
 
