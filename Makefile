@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main control crossings logic
+.PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main shift-split crossings logic
 
 DRAWN := gr_stage gr_launch gr_arbiter
 
@@ -72,9 +72,12 @@ main:
 	  echo "== $$run"; grep -v '^#' $$run/races.txt; cat $$run/post.log; \
 	done
 
-# aggressor at zero amplitude in both runs, recorded outside CI
-control:
-	signoff sim signoff/guess-race.toml reliability --corner tt --at aggressor=0
+# linear shift under the aggressor against its numerical error, a few
+# races a corner at +A and -A, recorded outside CI
+SPLIT_RACES ?= 4
+shift-split: layout pex
+	signoff sim design/shift_split.toml shift_split --corner tt,ss_cold,ff_hot \
+	  --at split_races=$(SPLIT_RACES) --out build/shift_split
 
 # each block's shortest bench at the crossing corners, recorded outside
 # CI; signoff takes no fewer than two mismatch samples

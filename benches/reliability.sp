@@ -14,12 +14,24 @@ reliability: flips against 1.8 V 27 C and under the rail aggressor
 * starts it at its own delay, and the response period of the include
 * steps its phase by 0.38 of a cycle a response. Every use of phase
 * draws anew, so it is used once, as the level of vdelay in ns.
-* The aggressed swing is read back through vswing, and aggressor = 0
-* gives the zero-amplitude control (make control).
+* The aggressed swing is read back through vswing.
 .func  agg_edge(x)  {min(max(x / 0.2, 0), 1)}
 .func  agg_wrap(x)  {x - 10.309 * floor(x / 10.309)}
 .param amplitude = 0
 .param aggressor = 0.05
+
+* shift split (make shift-split, outside CI)
+* With split_races above zero the deck races that many responses quiet,
+* at +aggressor and at -aggressor, at split_ghz and split_reltol, and
+* repeats all three at twice the pacer and half the tolerance, in place
+* of the conditions below. Die, challenges, aggressor phase and the
+* preceding races are those of the reliability conditions.
+.param split_races  = 0
+.param split_ghz    = 32
+.param split_reltol = 1e-4
+.csparam split_races  = {split_races}
+.csparam split_ghz    = {split_ghz}
+.csparam split_reltol = {split_reltol}
 .param phase     = {aunif(0.5, 0.5)}
 vsup   vsup 0    {vdd}
 vdelay agg_delay 0 {phase * 10.309}
@@ -90,6 +102,10 @@ let pacer_half = 24
 let swing = 0.05
 let window = 5e-9
 let stop = first_launch + 10e-9
+let last_condition = 4
+let pace_split = 0
+let amplitude_split = 0
+let tolerance = 0
 
 * race window and pacer from one quiet response
 * The window ends 0.25 ns after the later arbiter input plus 5%. That
@@ -101,7 +117,7 @@ tran 10p $&stop 0 1n
 let swing = v(swing_level)[0]
 meas tran vr find v(xdut.vreg) at=$&first_launch
 let vth = vr / 2
-let race_end = 4.6e-9
+let race_end = -1
 let race_t = -1
 let race_b = -1
 meas tran race_t trig at=$&first_launch targ v(xdut.xcore.t16) val=$&vth cross=1 td=$&first_launch
@@ -114,19 +130,36 @@ if race_t > 0
     end
   end
 end
-let window = 1.05 * race_end + 0.45e-9
-let pacer = 24e-9 / race_end
-let pacer_half = 2 * pacer
-alterparam race_window = $&window
-alterparam pace_ghz = $&pacer
+* A calibration response without both arbiter inputs ends the run with
+* a window of -1 s, which the post script refuses, because a window
+* guessed for one corner can leave another corner's races unpaced.
+let window = -1
+let pacer = -1
+if race_end > 0
+  let window = 1.05 * race_end + 0.45e-9
+  let pacer = 24e-9 / race_end
+  let pacer_half = 2 * pacer
+  alterparam race_window = $&window
+  alterparam pace_ghz = $&pacer
+else
+  let condition = 99
+end
 echo "# race window $&window s, pacer $&pacer GHz, aggressor $&swing V" >> races.txt
+if split_races > 0
+  if race_end > 0
+    let condition = 4
+  end
+end
 
 * aggressed, half tolerance, quiet, nominal
 * Every condition starts with a reset, because a transient repeated
 * after alter took 11 to 18% more CPU for the same iterations. A reset
 * restores the netlist's options, so reltol is set after it. The
 * half-tolerance races double the pacer and halve reltol.
-while condition < 4
+if split_races > 0
+  let last_condition = 10
+end
+while condition < last_condition
   let count = 32
   let run = 1
   if condition = 0
@@ -164,6 +197,47 @@ while condition < 4
       option reltol=3e-4
       option temp=27
     end
+  end
+
+
+  * split: quiet, +A and -A, then the same at the half setting
+  if condition >= 4
+    let count = split_races
+    let pace_split = split_ghz
+    let amplitude_split = 0
+    if condition >= 7
+      let pace_split = 2 * split_ghz
+    end
+    if condition = 4
+      set name = split_quiet
+    end
+    if condition = 5
+      set name = split_plus
+      let amplitude_split = swing
+    end
+    if condition = 6
+      set name = split_minus
+      let amplitude_split = -swing
+    end
+    if condition = 7
+      set name = split_half_quiet
+    end
+    if condition = 8
+      set name = split_half_plus
+      let amplitude_split = swing
+    end
+    if condition = 9
+      set name = split_half_minus
+      let amplitude_split = -swing
+    end
+    alterparam amplitude = $&amplitude_split
+    alterparam pace_ghz = $&pace_split
+    reset
+    let tolerance = split_reltol
+    if condition >= 7
+      let tolerance = split_reltol / 2
+    end
+    option reltol=$&tolerance
   end
 
   if run = 1

@@ -156,7 +156,7 @@ def test_post_function_needs_sixteen_races(tmp_path, monkeypatch, capsys):
 
 def test_flips_compare_the_right_pairs():
     races, _ = records.read(CASES / "reliability_pairs.txt")
-    figures = post.reliability(races, {}, 1.62, 0.0)
+    figures = post.reliability(races, {}, 1.62, 0.0, responses=8)
     assert figures["flip_percent"] == 12.5
     assert figures["added_flip_percent"] == 25.0
     assert figures["delta_shift_ps"] == pytest.approx(0.5)
@@ -167,7 +167,7 @@ def test_flips_compare_the_right_pairs():
 
 def test_added_flips_count_both_directions():
     races, _ = records.read(CASES / "reliability_both_ways.txt")
-    figures = post.reliability(races, {}, 1.62, 0.0)
+    figures = post.reliability(races, {}, 1.62, 0.0, responses=8)
     assert figures["flip_percent"] == 25.0
     assert figures["added_flip_percent"] == 25.0
     assert figures["delta_shift_ps"] == pytest.approx(0.8)
@@ -177,7 +177,7 @@ def test_added_flips_count_both_directions():
 
 def test_reference_corner_uses_quiet_as_nominal():
     races, _ = records.read(CASES / "reliability_reference.txt")
-    figures = post.reliability(races, {}, 1.8, 27.0)
+    figures = post.reliability(races, {}, 1.8, 27.0, responses=2)
     assert figures["flip_percent"] == 0.0
     assert figures["added_flip_percent"] == 50.0
     assert figures["tol_delta_ps"] == pytest.approx(0.001)
@@ -186,7 +186,7 @@ def test_reference_corner_uses_quiet_as_nominal():
 def test_nominal_missing_away_from_reference():
     races, _ = records.read(CASES / "reliability_reference.txt")
     with pytest.raises(records.RecordError):
-        post.reliability(races, {}, 1.62, 0.0)
+        post.reliability(races, {}, 1.62, 0.0, responses=8)
 
 
 def test_largest_change_in_either_order():
@@ -206,7 +206,7 @@ def test_vreg_departure_against_the_first_launch():
     selection = {(0, 2): race(2, 0.7004), (0, 0): race(0, 0.7000), (0, 1): race(1, 0.6995)}
     assert post.launch_departure_mv(selection) == pytest.approx(1.0)
     races, _ = records.read(CASES / "reliability_pairs.txt")
-    assert post.reliability(races, {}, 1.62, 0.0)["vreg_launch_mv"] == 0.0
+    assert post.reliability(races, {}, 1.62, 0.0, responses=8)["vreg_launch_mv"] == 0.0
 
 
 def test_hd_from_records():
@@ -302,14 +302,14 @@ def aggressor_races(aggressed_levels, quiet_levels):
                             vdda, 0.0, vdda, 0.0)
     races = []
     for condition, levels in (("quiet", quiet_levels), ("aggressed", aggressed_levels),
-                              ("half", aggressed_levels[:1])):
+                              ("half", aggressed_levels[:2])):
         races += [race(condition, index, level) for index, level in enumerate(levels)]
     return races
 
 
 def test_aggressor_swing_seen_at_vdda():
     races = aggressor_races([1.775, 1.8, 1.825, 1.79], [1.8, 1.8, 1.8001, 1.8])
-    figures = post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+    figures = post.reliability(races, {}, 1.8, 27.0, aggressor=0.05, responses=4)
     assert figures["vdda_swing_mv"] == pytest.approx(50.0)
     assert figures["added_flip_percent"] == 0.0
 
@@ -317,20 +317,20 @@ def test_aggressor_swing_seen_at_vdda():
 def test_flat_aggressed_vdda_fails():
     races = aggressor_races([1.8, 1.8, 1.8001, 1.8], [1.8, 1.8, 1.8, 1.8])
     with pytest.raises(records.RecordError, match="aggressed"):
-        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
-    assert post.reliability(races, {}, 1.8, 27.0, aggressor=0.0)["vdda_swing_mv"] == pytest.approx(0.1)
+        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05, responses=4)
+    assert post.reliability(races, {}, 1.8, 27.0, aggressor=0.0, responses=4)["vdda_swing_mv"] == pytest.approx(0.1)
 
 
 def test_half_swing_fails():
     races = aggressor_races([1.7875, 1.8, 1.8125, 1.8], [1.8, 1.8, 1.8, 1.8])
     with pytest.raises(records.RecordError, match="aggressed"):
-        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05, responses=4)
 
 
 def test_moving_quiet_vdda_fails():
     races = aggressor_races([1.775, 1.8, 1.825, 1.79], [1.79, 1.8, 1.81, 1.8])
     with pytest.raises(records.RecordError, match="quiet"):
-        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05)
+        post.reliability(races, {}, 1.8, 27.0, aggressor=0.05, responses=4)
 
 
 def test_aggressor_level_from_the_header(tmp_path):
@@ -348,4 +348,4 @@ def test_reliability_post_fails_without_aggressor_level(tmp_path, monkeypatch, c
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     monkeypatch.setenv("SIGNOFF_TEMP", "0")
     assert post.main(["reliability"]) == 1
-    assert "no aggressor level" in capsys.readouterr().err
+    assert "no race window line" in capsys.readouterr().err
