@@ -66,11 +66,12 @@ signoff: layout pex rtl
 test: check-generated pytest signoff
 
 # whole circuit at tt, 16 challenges, printing its responses
-main:
-	signoff sim signoff/guess-race.toml function --corner tt
-	@for run in build/signoff/guess-race.sim.function/spec/function/tt_sample_*; do \
-	  echo "== $$run"; grep -v '^#' $$run/races.txt; cat $$run/post.log; \
-	done
+# The status of signoff sim is kept until the responses are printed,
+# because it is non-zero when a row is missed.
+FUNCTION_RUNS := build/signoff/guess-race.sim.function/spec/function
+main: pex
+	signoff sim signoff/guess-race.toml function --corner tt -j 2; \
+	status=$$?; $(PYTHON) -m guessrace.show $(FUNCTION_RUNS)/tt_sample_* && exit $$status
 
 # aggressor at zero amplitude in both runs, recorded outside CI
 control:

@@ -91,9 +91,18 @@ LVS, extraction and every bench. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
-The whole circuit at tt, printing its 16 responses:
+The whole circuit at tt, on two mismatch samples:
 
     make main
+
+The target first draws and extracts the core (`make layout` and `make
+pex`), because the function bench simulates gr_top with the core's
+extraction. For each sample (die) it prints one line a response with the
+challenge in hex, RESP, the top path's lead at the arbiter inputs in ps
+and the bench's judgement of the race, and then the sample's error count.
+RESP is shown as invalid when RESP and RESP_B are not complementary. The
+target exits non-zero when a row is missed or a record is missing or
+garbled.
 
 The tests, which CI runs (pytest, then `signoff run` on each configuration
 in signoff/):
