@@ -76,8 +76,9 @@ main: pex
 # linear shift under the aggressor against its numerical error, a few
 # races a corner at +A and -A, recorded outside CI
 SPLIT_RACES ?= 4
-shift-split: layout pex
-	signoff sim design/shift_split.toml shift_split --corner tt,ss_cold,ff_hot \
+JOBS        ?= $(shell nproc)
+shift-split: pex
+	signoff sim design/shift_split.toml shift_split --corner tt,ss_cold,ff_hot -j $(JOBS) \
 	  --at split_races=$(SPLIT_RACES) --out build/shift_split
 
 # each block's shortest bench at the crossing corners, recorded outside
