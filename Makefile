@@ -2,6 +2,7 @@
 # Makefile  Build, test and sign-off targets of guess-race
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main shift-split crossings logic
@@ -57,11 +58,24 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own configurations are short and mostly serial (DRC,
+# LVS and extraction), so they run on one core each beside the whole
+# IP's run, and their logs follow its own.
+MAIN_CONFIG  := signoff/guess-race.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: layout pex rtl
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: check-generated pytest signoff
 
@@ -76,7 +90,6 @@ main: pex
 # linear shift under the aggressor against its numerical error, a few
 # races a corner at +A and -A, recorded outside CI
 SPLIT_RACES ?= 4
-JOBS        ?= $(shell nproc)
 shift-split: pex
 	signoff sim design/shift_split.toml shift_split --corner tt,ss_cold,ff_hot -j $(JOBS) \
 	  --at split_races=$(SPLIT_RACES) --out build/shift_split

@@ -425,7 +425,7 @@ Each failure met so far is listed with its cause and fix.
     layout draws it as fingers of 0.42 to 0.63 um, whose kit mismatch
     per unit area is larger. With the slower extracted edges, the
     path-difference sigma at tt is 96.3 ps on the extraction against
-    54.1 ps on the schematic (section 8). A larger sigma only makes the
+    54.3 ps on the schematic (section 8). A larger sigma only makes the
     responses more reliable, and the skew goals divide by the schematic
     sigma as the specification sets, so no change was made.
 
@@ -761,7 +761,7 @@ spread within the sampling error.
 The path-difference sigma of the extracted circuit at tt is 96.3 ps, the
 sigma of the all-zero delta over 64 samples of path_skew (`signoff sim
 signoff/guess-race.toml path_skew --corner tt --samples 64`). The
-schematic sigma is 54.1 ps (path_mismatch, 64 samples, CI run), and it
+schematic sigma is 54.3 ps (path_mismatch, 64 samples, CI run), and it
 is the one that the specification's skew goals divide by. The extracted
 arbiter's offset sigma is 1.41 ps at tt, 1.84 ps at ss_cold and 1.23 ps
 at ff_hot, against 1.48, 1.94 and 1.19 ps on the schematic (16 samples
