@@ -5,7 +5,7 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main shift-split crossings logic
+.PHONY: all netlists layout pex rtl plot figures results check-generated tables pytest signoff test main shift-split crossings logic
 
 DRAWN := gr_stage gr_launch gr_arbiter
 
@@ -34,6 +34,10 @@ pex: layout
 # datasheet curves in doc/ from the last signoff run, outside CI
 figures:
 	$(PYTHON) doc/plots.py
+
+# every row's figure by corner from the last signoff runs, for the docs
+results:
+	$(PYTHON) doc/results.py
 
 # the challenge logic for ngspice's d_cosim (benches/sequence.sp)
 rtl: build/rtl/gr_seq.vvp
