@@ -69,8 +69,8 @@ are in section 2.
        near 5 ps through each race. Each sample starts the aggressor at its
        own phase. Every reliability run repeats two races with the pacer
        doubled and reltol halved.
-     - reliability bench, project row reliability_numerics, make
-       control
+     - reliability bench, project rows reliability_numerics and
+       added_flip_expected, make shift-split (D3, D12)
    * - R5
      - A pass device sized for the race's peak current put the gate pole
        near 12 MHz, leaving 6 to 20 degrees of phase margin.
