@@ -67,6 +67,7 @@ let sign = 1
 let results = vector(4) * 0
 let leads = vector(4) * 0
 let shifts = vector(4) * 0
+let missed = vector(4) * 0
 let statics = vector(4) * 0
 
 * lead calibration
@@ -109,6 +110,7 @@ while order < 4
   let lead = 0
   let resolve = window
   let shifted = window
+  let answered = 0
 
   * resp and resp_b both above half the rail at any time point
   let high_both = (v(resp) gt 0.5 * va) * (v(resp_b) gt 0.5 * va)
@@ -139,11 +141,13 @@ while order < 4
     if (out[length(out) - 1] > 0.5) & (fair > 0.5)
       meas tran settled when out=0.5 rise=last
       let shifted = settled - later
+      let answered = 1
     end
   end
   let results[order] = resolve
   let leads[order] = lead
   let shifts[order] = shifted
+  let missed[order] = 1 - answered
   let statics[order] = abs(idd_won) + abs(ireg_won)
   destroy all
   let order = order + 1
@@ -160,6 +164,14 @@ let near_tie = vecmax(shifts[2,3])
 let clear = vecmax(shifts[0,1])
 let decades = log10(target / small_lead)
 let growth = (near_tie - clear) / decades
+
+* A dead latch reads the whole window in both races and so shows no
+* growth at all. Any race without its right answer therefore sets the
+* growth to the window as well.
+if vecmax(missed) > 0
+  let growth = window
+end
+
 let resolve_ns   = worst * 1e9
 let resp_ns      = clear * 1e9
 let resp_tie_ns  = near_tie * 1e9
