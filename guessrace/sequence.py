@@ -24,6 +24,7 @@ from .records import RecordError, number
 
 RECORD_FILE = "sequence.txt"
 FIELDS = 12
+SYNC_CLOCKS = 2
 HOLD_CLOCKS = 200
 RESPONSES = 16
 HALF_BITS = 8
@@ -137,17 +138,20 @@ def word_value(bits):
     return sum(1 << position for position, bit in enumerate(bits) if bit == "1")
 
 
-def judge(edges, hold=HOLD_CLOCKS, responses=RESPONSES):
+def judge(edges, hold=HOLD_CLOCKS, responses=RESPONSES, sync=SYNC_CLOCKS):
     """Errors and figures of one run.
 
-    Edges are counted from the first one after the reset release.  LAUNCH
-    must stay low through the reset and the first `hold` edges, and may be
-    high for one clock at a time.  A capture is an edge at which LAUNCH
-    falls: the register must then shift, taking in the response read at
-    that edge, and at every other edge it must hold.  An unknown LAUNCH,
-    register bit, challenge or response is an error, a capture count
-    other than `responses` gives the difference, and a challenge repeated
-    among the launches is an error.
+    Edges are counted from the first one that reads the reset released.
+    The logic's hold starts only after its reset synchroniser, `sync`
+    edges later, so LAUNCH must stay low through the reset and the first
+    `sync + hold` edges, and may then be high for one clock at a time.  A
+    capture is an edge at which LAUNCH falls: the register must then
+    shift, taking in the response read at that edge, and at every other
+    edge it must hold.  An unknown LAUNCH, register bit, challenge or
+    response is an error, a capture count other than `responses` gives
+    the difference, and a challenge repeated among the launches is an
+    error.  hold_clocks counts the edges from the synchroniser's release
+    to the first launch.
     """
     levels = [edge.level(edge.reset_n) for edge in edges]
     if "1" not in levels:
@@ -179,7 +183,7 @@ def judge(edges, hold=HOLD_CLOCKS, responses=RESPONSES):
             previous = edge
             continue
         held = "x" not in previous.word
-        if clock <= hold and after == "1":
+        if clock <= sync + hold and after == "1":
             counts["hold_launches"] += 1
         if before == "0" and after == "1":
             launches += 1
@@ -208,7 +212,7 @@ def judge(edges, hold=HOLD_CLOCKS, responses=RESPONSES):
         "captures": captures,
         "launches": launches,
         "repeated_challenges": repeated,
-        "hold_clocks": (first_rise - 1) if first_rise else len(edges) - release,
+        "hold_clocks": ((first_rise - 1) if first_rise else len(edges) - release) - sync,
         "response_word": word_value(edges[-1].word),
         "ones": bits.count("1"),
     })

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import dataclasses
 import pathlib
+import re
 
 import pytest
 
@@ -10,10 +11,12 @@ from guessrace import sequence
 from guessrace.records import RecordError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+RTL = pathlib.Path(__file__).resolve().parent.parent / "rtl"
 
 # The short case has two edges in reset, a hold of three clocks and three
-# responses (1, 0, 1) with challenges 0xACE1, 0x59C3 and 0xB387.
-SHORT = dict(hold=3, responses=3)
+# responses (1, 0, 1) with challenges 0xACE1, 0x59C3 and 0xB387. It is
+# judged without the synchroniser clocks, which it leaves out.
+SHORT = dict(hold=3, responses=3, sync=0)
 
 
 def short_edges():
@@ -148,6 +151,55 @@ def test_repeated_challenge():
     figures = sequence.judge(edges, **SHORT)
     assert figures["repeated_challenges"] == 1
     assert figures["errors"] == 1
+
+
+# ----------------------------------------------------------------------
+# Hold after reset
+# ----------------------------------------------------------------------
+
+# Whole runs of 236 edges as the bench writes them, with the logic's hold
+# after its synchroniser one clock short, exact and one clock long. The
+# short hold launches a seventeenth race at the last edge, which is never
+# captured, so only the hold bound can see it. The long hold loses the
+# last capture when the clock stops.
+@pytest.mark.parametrize("hold, errors, hold_launches, launches, captures", [
+    (199, 1, 1, 17, 16),
+    (200, 0, 0, 16, 16),
+    (201, 1, 0, 16, 15),
+])
+def test_hold_counted_after_the_synchroniser(hold, errors, hold_launches, launches, captures):
+    figures = sequence.judge(sequence.read(CASES / f"sequence_hold_{hold}.txt"))
+    assert figures["hold_clocks"] == hold
+    assert figures["errors"] == errors
+    assert figures["hold_launches"] == hold_launches
+    assert figures["launches"] == launches
+    assert figures["captures"] == captures
+
+
+def test_whole_run_response_word():
+    figures = sequence.judge(sequence.read(CASES / "sequence_hold_200.txt"))
+    assert figures["response_word"] == 0xB2E5
+    assert figures["ones"] == 9
+    assert figures["repeated_challenges"] == 0
+
+
+def test_hold_and_synchroniser_match_the_rtl():
+    logic = (RTL / "gr_seq.sv").read_text()
+    bench = (RTL / "tb" / "gr_seq_tb.sv").read_text()
+    hold = re.findall(r"localparam\s+int\s+HOLD_CLOCKS\s*=\s*(\d+);", logic)
+    sync = re.findall(r"localparam\s+int\s+SYNC_CLOCKS\s*=\s*(\d+);", bench)
+    assert hold == [str(sequence.HOLD_CLOCKS)]
+    assert sync == [str(sequence.SYNC_CLOCKS)]
+    assert "logic [1:0] reset_sync;" in logic
+
+
+def test_post_prints_a_whole_run(tmp_path, monkeypatch, capsys):
+    (tmp_path / "sequence.txt").write_text((CASES / "sequence_hold_200.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sequence.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "errors = 0"
+    assert "hold_clocks = 200" in lines
 
 
 def test_post_prints_figures(tmp_path, monkeypatch, capsys):
