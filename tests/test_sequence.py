@@ -229,6 +229,27 @@ def test_reset_never_released():
         sequence.judge(sequence.read(CASES / "sequence_no_release.txt"))
 
 
+def test_reset_asserted_again():
+    edges = sequence.read(CASES / "sequence_reset_again.txt")
+    with pytest.raises(RecordError, match="asserted again"):
+        sequence.judge(edges, **SHORT)
+
+
+def test_reset_between_levels_after_its_release():
+    edges = changed(short_edges(), 9, reset_n=0.9)
+    with pytest.raises(RecordError, match="asserted again"):
+        sequence.judge(edges, **SHORT)
+
+
+def test_post_fails_on_a_second_reset(tmp_path, monkeypatch, capsys):
+    (tmp_path / "sequence.txt").write_text((CASES / "sequence_reset_again.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sequence.main([]) == 1
+    captured = capsys.readouterr()
+    assert "asserted again" in captured.err
+    assert captured.out == ""
+
+
 def test_post_fails_without_records(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sequence.main([]) == 1
