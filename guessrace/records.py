@@ -90,7 +90,10 @@ def read(path):
             value = _integer(words[3], line_number)
             if value > 0xFFFF:
                 raise RecordError(f"line {line_number}: challenge {value} has more than 16 bits")
-            chosen[(words[1], _integer(words[2], line_number))] = value
+            key = (words[1], _integer(words[2], line_number))
+            if key in chosen:
+                raise RecordError(f"line {line_number}: challenge {key} written twice")
+            chosen[key] = value
             continue
         if words[0] != "race" or len(words) != FIELDS:
             raise RecordError(f"line {line_number}: expected {FIELDS} fields of a race, got '{line}'")

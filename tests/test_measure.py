@@ -260,6 +260,26 @@ def test_bad_records_fail(name):
         records.read(CASES / name)
 
 
+@pytest.mark.parametrize("name", ["garbled_twice.txt", "garbled_challenge_twice.txt"])
+def test_record_written_twice_fails(name):
+    with pytest.raises(records.RecordError, match="written twice"):
+        records.read(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["garbled_vdda_zero.txt", "garbled_vdda_negative.txt",
+                                  "garbled_vth_zero.txt", "garbled_vth_negative.txt"])
+def test_supply_or_threshold_not_positive_fails(name):
+    with pytest.raises(records.RecordError, match="not positive"):
+        records.read(CASES / name)
+
+
+def test_same_index_in_other_conditions_and_dies_is_read():
+    races, _ = records.read(CASES / "reliability_pairs.txt")
+    assert len([race for race in races if race.index == 0]) == 4
+    races, _ = records.read(CASES / "hd_six.txt")
+    assert len([race for race in races if race.index == 0]) == 6
+
+
 def test_delta_within_the_check_is_read():
     races, _ = records.read(CASES / "delta_within.txt")
     assert [race.delta_ps for race in races] == [pytest.approx(30.02), pytest.approx(-29.98)]
