@@ -126,6 +126,20 @@ def test_function_needs_both_orders():
     assert result["errors"] == 1
 
 
+def test_incomplete_races_are_errors():
+    races, _ = records.read(CASES / "function_incomplete.txt")
+    assert measure.function_errors(races) == {"errors": 2, "near_ties": 1, "clear_top": 7,
+                                              "clear_bottom": 6, "missing_orders": 0}
+
+
+@pytest.mark.parametrize("missing", [0, 1])
+def test_either_missing_edge_is_an_error(missing):
+    races, _ = records.read(CASES / "function_incomplete.txt")
+    subset = [race for race in races if race.index in (missing, 2, 3)]
+    assert not subset[0].complete
+    assert measure.function_errors(subset)["errors"] == 1
+
+
 def test_post_prints_function_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "races.txt").write_text((CASES / "function_thresholds.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -141,6 +155,15 @@ def test_post_prints_function_figures(tmp_path, monkeypatch, capsys):
         "chosen_top_lead_ps = 45",
         "chosen_bottom_lead_ps = -35",
     ]
+
+
+def test_post_counts_incomplete_races(tmp_path, monkeypatch, capsys):
+    (tmp_path / "races.txt").write_text((CASES / "function_incomplete.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["errors = 2", "near_ties = 1"]
+    assert "mean_abs_delta_ps = 42.8571" in lines
 
 
 def test_post_function_needs_sixteen_races(tmp_path, monkeypatch, capsys):
