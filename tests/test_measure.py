@@ -212,6 +212,57 @@ def test_nominal_missing_away_from_reference():
         post.reliability(races, {}, 1.62, 0.0)
 
 
+# The full case holds 32 races a condition. Capture and settle levels
+# differ in nominal race 2, aggressed race 8 and quiet race 17, where the
+# settle levels would give flips of 12.5 and 15.625 %.
+FULL_RELIABILITY = {
+    "vdda_swing_mv": 50.0,
+    "flip_percent": 6.25,
+    "added_flip_percent": 9.375,
+    "delta_shift_ps": 0.9,
+    "tol_delta_ps": 0.009,
+    "mean_abs_delta_ps": 14.2953125,
+    "vreg_launch_mv": 0.8,
+    "responses": 32,
+}
+
+
+def test_reliability_of_full_length_records():
+    races, _ = records.read(CASES / "reliability_full.txt")
+    figures = post.reliability(races, {}, 1.62, 0.0, aggressor=0.05)
+    assert figures == pytest.approx(FULL_RELIABILITY)
+
+
+def test_reliability_reads_the_bits_at_capture():
+    races, _ = records.read(CASES / "reliability_full.txt")
+    differing = {(race.condition, race.index) for race in races
+                 if measure.response_bit(race.resp, race.resp_b, race.vdda)
+                 != measure.response_bit(race.settle, race.settle_b, race.vdda)}
+    assert differing == {("nominal", 2), ("aggressed", 8), ("quiet", 17)}
+    figures = post.reliability(races, {}, 1.62, 0.0, aggressor=0.05)
+    assert figures["flip_percent"] == 6.25
+    assert figures["added_flip_percent"] == 9.375
+
+
+def test_post_prints_full_reliability_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "races.txt").write_text((CASES / "reliability_full.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert post.main(["reliability"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [
+        "vdda_swing_mv = 50",
+        "flip_percent = 6.25",
+        "added_flip_percent = 9.375",
+        "delta_shift_ps = 0.9",
+        "tol_delta_ps = 0.009",
+        "mean_abs_delta_ps = 14.2953",
+        "vreg_launch_mv = 0.8",
+        "responses = 32",
+    ]
+
+
 def test_largest_change_in_either_order():
     def race(index, delta_fs):
         return records.Race("quiet", 0, index, 1.0, 1.0 + delta_fs * 1e-6, delta_fs,
