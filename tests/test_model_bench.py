@@ -64,6 +64,33 @@ def test_crossing_ignores_edges_before_the_start():
     assert model_bench.crossing(time, wave, 0.6e-9, True) == pytest.approx(1e-9, abs=1e-13)
 
 
+def test_crossing_before_the_start_is_skipped():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    # a pulse from 0.3 to 0.5 ns, then the edge that counts at 1.2 ns
+    wave = (ramp(time, 0.3e-9, True) - ramp(time, 0.5e-9, True) + ramp(time, 1.2e-9, True)) - VREG / 2
+    assert model_bench.crossing(time, wave, 0.0, True) == pytest.approx(0.3e-9, abs=1e-15)
+    assert model_bench.crossing(time, wave, 0.0, False) == pytest.approx(0.5e-9, abs=1e-15)
+    assert model_bench.crossing(time, wave, 0.9e-9, True) == pytest.approx(1.2e-9, abs=1e-15)
+    assert model_bench.crossing(time, wave, 0.9e-9, False) is None
+
+
+def pulse(time, start, stop):
+    return ramp(time, start, True) - ramp(time, stop, True)
+
+
+@pytest.mark.parametrize("node", ["xcore.t0", "xcore.b0", "xcore.t1", "xcore.b1"])
+def test_node_differences_skip_a_glitch_before_launch(node):
+    bottom = [top + lead * 1e-12 for top, lead in zip(TOP, LEAD_PS)]
+    columns = race_columns(TOP, bottom)
+    # a rising node pulses up and a falling one dips, both before the launch
+    glitch = pulse(columns["time"], 0.3e-9, 0.5e-9)
+    if node.endswith("0"):
+        columns[node] = columns[node] + glitch
+    else:
+        columns[node] = columns[node] - glitch
+    assert model_bench.node_differences(columns) == pytest.approx(LEAD_PS, abs=0.01)
+
+
 def test_node_differences_sign_and_size():
     bottom = [top + lead * 1e-12 for top, lead in zip(TOP, LEAD_PS)]
     found = model_bench.node_differences(race_columns(TOP, bottom))
