@@ -28,10 +28,23 @@ def test_deck_seeds_never_repeat():
     assert len(set(seeds)) == len(seeds)
 
 
+def test_model_deck_seeds():
+    assert [bench.deck_seed(1, deck, 10) for deck in range(10)] == list(range(1, 11))
+    assert [bench.deck_seed(2, deck, 10) for deck in (0, 9)] == [11, 20]
+    seeds = [bench.deck_seed(sample, deck, 10) for sample in range(1, 65) for deck in range(10)]
+    assert seeds == list(range(1, 641))
+
+
 @pytest.mark.parametrize("sample, deck", [(0, 0), (1, -1), (1, bench.DECKS)])
 def test_deck_seed_refuses_bad_input(sample, deck):
     with pytest.raises(bench.BenchError):
         bench.deck_seed(sample, deck)
+
+
+@pytest.mark.parametrize("sample, deck", [(-1, 0), (1, 10), (1, 11)])
+def test_model_deck_seed_refuses_bad_input(sample, deck):
+    with pytest.raises(bench.BenchError):
+        bench.deck_seed(sample, deck, 10)
 
 
 def test_seed_goes_ahead_of_the_header():

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_model_bench.py  Crossings and records of the model bench
 # ----------------------------------------------------------------------
+import json
 import pathlib
 
 import numpy as np
@@ -9,6 +10,7 @@ import pytest
 from guessrace import bench, model_bench
 
 CASES = pathlib.Path(__file__).parent / "cases"
+EIGHT = json.loads((CASES / "model_eight_copies.json").read_text())
 VREG = 1.4
 EDGE_S = 40e-12
 
@@ -158,3 +160,114 @@ def test_read_wrdata_fails_on_a_short_row(tmp_path):
     path.write_text("time v(a) v(b)\n0 1 2\n1e-12 1\n2e-12 1 2\n")
     with pytest.raises(bench.BenchError, match="columns"):
         model_bench.read_wrdata(path)
+
+
+# ----------------------------------------------------------------------
+# Whole bench on deck stand-ins
+# ----------------------------------------------------------------------
+
+# Each stand-in draws its die from the seed that the deck was given, as
+# ngspice does, so that decks run with one seed repeat a die.
+def distinct(seed):
+    return EIGHT["copies"][(seed - 1) % len(EIGHT["copies"])]
+
+
+def one_die(seed):
+    return EIGHT["copies"][0]
+
+
+def near_twin(seed):
+    if seed != 8:
+        return distinct(seed)
+    first = distinct(1)
+    return dict(first, zero_ps=first["zero_ps"][:-1] + [first["zero_ps"][-1] - 0.0002])
+
+
+def twin(seed):
+    return distinct(1) if seed == 8 else distinct(seed)
+
+
+@pytest.fixture
+def stand_ins(monkeypatch):
+    calls = []
+    draw = {"core": distinct}
+
+    def core(folder, header, netlist, seed):
+        calls.append(("core", seed))
+        return draw["core"](seed)
+
+    def arbiter(folder, header, netlist, seed):
+        calls.append(("arbiter", seed))
+        return EIGHT["arbiter_offsets_ps"][:model_bench.ARBITERS_PER_DECK]
+
+    def noise(folder, header, netlist, seed):
+        calls.append(("noise", seed))
+        return {"noise_uv": 120.0, "slew_v_ns": 3.5, "jitter_fs": EIGHT["stage_jitter_fs"]}
+
+    def model(parameters, deltas, seed):
+        calls.append(("model", seed))
+        return {"sigma_ps": 61.9}
+
+    monkeypatch.setattr(model_bench, "core_deck", core)
+    monkeypatch.setattr(model_bench, "arbiter_deck", arbiter)
+    monkeypatch.setattr(model_bench, "noise_deck", noise)
+    monkeypatch.setattr(model_bench, "run_model", model)
+    return calls, draw
+
+
+def test_bench_gives_each_deck_its_own_seed(stand_ins, tmp_path):
+    calls, _ = stand_ins
+    note, figures = model_bench.model_bench(tmp_path, "header.spice", "core.spice", 1, "tt")
+    assert calls == [("core", seed) for seed in range(1, 9)] + [("arbiter", 9), ("noise", 10), ("model", 1)]
+    assert "seeds 1, 2, 3, 4, 5, 6, 7, 8, 9, 10;" in note
+    assert figures == {"first_delta_ps": 118.3834, "sigma_ps": 61.9,
+                       "stage_noise_est_uv": 120.0, "stage_slew_v_ns": 3.5}
+    parameters = json.loads((tmp_path / "model_parameters.json").read_text())
+    assert parameters["copies"] == EIGHT["copies"]
+    assert parameters["arbiter_offsets_ps"] == EIGHT["arbiter_offsets_ps"][:4]
+    assert parameters["stage_jitter_fs"] == EIGHT["stage_jitter_fs"]
+
+
+def test_samples_never_share_a_seed(stand_ins, tmp_path):
+    calls, _ = stand_ins
+    for sample in (1, 2, 3):
+        folder = tmp_path / str(sample)
+        folder.mkdir()
+        model_bench.model_bench(folder, "header.spice", "core.spice", sample, "tt")
+    seeds = [seed for kind, seed in calls if kind != "model"]
+    assert seeds == list(range(1, 31))
+    assert [seed for kind, seed in calls if kind == "model"] == [1, 2, 3]
+
+
+@pytest.mark.parametrize("draw", [one_die, twin])
+def test_repeated_die_fails(stand_ins, tmp_path, draw):
+    _, draws = stand_ins
+    draws["core"] = draw
+    with pytest.raises(bench.BenchError, match="same all-zero difference"):
+        model_bench.model_bench(tmp_path, "header.spice", "core.spice", 1, "tt")
+
+
+def test_near_twin_passes(stand_ins, tmp_path):
+    _, draws = stand_ins
+    draws["core"] = near_twin
+    _, figures = model_bench.model_bench(tmp_path, "header.spice", "core.spice", 1, "tt")
+    assert figures["first_delta_ps"] == 118.3834
+
+
+def test_main_fails_on_a_repeated_die(stand_ins, tmp_path, monkeypatch, capsys):
+    _, draws = stand_ins
+    draws["core"] = twin
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "core.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    (tmp_path / "run").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert model_bench.main([]) == 1
+    captured = capsys.readouterr()
+    assert "same all-zero difference" in captured.err
+    assert " = " not in captured.out
