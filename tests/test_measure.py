@@ -119,6 +119,11 @@ def test_function_near_tie_bound():
     assert measure.function_errors(boundary)["errors"] == 1
 
 
+def test_function_errors_need_races():
+    with pytest.raises(ValueError):
+        measure.function_errors([])
+
+
 def test_function_needs_both_orders():
     races, _ = records.read(CASES / "function_one_order.txt")
     result = measure.function_errors(races)
@@ -279,6 +284,8 @@ def test_vreg_departure_against_the_first_launch():
         return records.Race("quiet", 0, index, 1.0, 1.0, 0.0, vth, 1.8, 1.8, 0.0, 1.8, 0.0)
     selection = {(0, 2): race(2, 0.7004), (0, 0): race(0, 0.7000), (0, 1): race(1, 0.6995)}
     assert post.launch_departure_mv(selection) == pytest.approx(1.0)
+    above = {(0, 0): race(0, 0.7000), (0, 1): race(1, 0.6998), (0, 2): race(2, 0.7006)}
+    assert post.launch_departure_mv(above) == pytest.approx(1.2)
     races, _ = records.read(CASES / "reliability_pairs.txt")
     assert post.reliability(races, {}, 1.62, 0.0)["vreg_launch_mv"] == 0.0
 
