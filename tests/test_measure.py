@@ -119,11 +119,30 @@ def test_function_near_tie_bound():
     assert measure.function_errors(boundary)["errors"] == 1
 
 
+def test_function_errors_need_races():
+    with pytest.raises(ValueError):
+        measure.function_errors([])
+
+
 def test_function_needs_both_orders():
     races, _ = records.read(CASES / "function_one_order.txt")
     result = measure.function_errors(races)
     assert result["missing_orders"] == 1
     assert result["errors"] == 1
+
+
+def test_incomplete_races_are_errors():
+    races, _ = records.read(CASES / "function_incomplete.txt")
+    assert measure.function_errors(races) == {"errors": 2, "near_ties": 1, "clear_top": 7,
+                                              "clear_bottom": 6, "missing_orders": 0}
+
+
+@pytest.mark.parametrize("missing", [0, 1])
+def test_either_missing_edge_is_an_error(missing):
+    races, _ = records.read(CASES / "function_incomplete.txt")
+    subset = [race for race in races if race.index in (missing, 2, 3)]
+    assert not subset[0].complete
+    assert measure.function_errors(subset)["errors"] == 1
 
 
 def test_post_prints_function_figures(tmp_path, monkeypatch, capsys):
@@ -141,6 +160,15 @@ def test_post_prints_function_figures(tmp_path, monkeypatch, capsys):
         "chosen_top_lead_ps = 45",
         "chosen_bottom_lead_ps = -35",
     ]
+
+
+def test_post_counts_incomplete_races(tmp_path, monkeypatch, capsys):
+    (tmp_path / "races.txt").write_text((CASES / "function_incomplete.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["errors = 2", "near_ties = 1"]
+    assert "mean_abs_delta_ps = 42.8571" in lines
 
 
 def test_post_function_needs_sixteen_races(tmp_path, monkeypatch, capsys):
@@ -189,6 +217,57 @@ def test_nominal_missing_away_from_reference():
         post.reliability(races, {}, 1.62, 0.0, responses=8)
 
 
+# The full case holds 32 races a condition. Capture and settle levels
+# differ in nominal race 2, aggressed race 8 and quiet race 17, where the
+# settle levels would give flips of 12.5 and 15.625 %.
+FULL_RELIABILITY = {
+    "vdda_swing_mv": 50.0,
+    "flip_percent": 6.25,
+    "added_flip_percent": 9.375,
+    "delta_shift_ps": 0.9,
+    "tol_delta_ps": 0.009,
+    "mean_abs_delta_ps": 14.2953125,
+    "vreg_launch_mv": 0.8,
+    "responses": 32,
+}
+
+
+def test_reliability_of_full_length_records():
+    races, _ = records.read(CASES / "reliability_full.txt")
+    figures = post.reliability(races, {}, 1.62, 0.0, aggressor=0.05)
+    assert figures == pytest.approx(FULL_RELIABILITY)
+
+
+def test_reliability_reads_the_bits_at_capture():
+    races, _ = records.read(CASES / "reliability_full.txt")
+    differing = {(race.condition, race.index) for race in races
+                 if measure.response_bit(race.resp, race.resp_b, race.vdda)
+                 != measure.response_bit(race.settle, race.settle_b, race.vdda)}
+    assert differing == {("nominal", 2), ("aggressed", 8), ("quiet", 17)}
+    figures = post.reliability(races, {}, 1.62, 0.0, aggressor=0.05)
+    assert figures["flip_percent"] == 6.25
+    assert figures["added_flip_percent"] == 9.375
+
+
+def test_post_prints_full_reliability_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "races.txt").write_text((CASES / "reliability_full.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    assert post.main(["reliability"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [
+        "vdda_swing_mv = 50",
+        "flip_percent = 6.25",
+        "added_flip_percent = 9.375",
+        "delta_shift_ps = 0.9",
+        "tol_delta_ps = 0.009",
+        "mean_abs_delta_ps = 14.2953",
+        "vreg_launch_mv = 0.8",
+        "responses = 32",
+    ]
+
+
 def test_largest_change_in_either_order():
     def race(index, delta_fs):
         return records.Race("quiet", 0, index, 1.0, 1.0 + delta_fs * 1e-6, delta_fs,
@@ -205,6 +284,8 @@ def test_vreg_departure_against_the_first_launch():
         return records.Race("quiet", 0, index, 1.0, 1.0, 0.0, vth, 1.8, 1.8, 0.0, 1.8, 0.0)
     selection = {(0, 2): race(2, 0.7004), (0, 0): race(0, 0.7000), (0, 1): race(1, 0.6995)}
     assert post.launch_departure_mv(selection) == pytest.approx(1.0)
+    above = {(0, 0): race(0, 0.7000), (0, 1): race(1, 0.6998), (0, 2): race(2, 0.7006)}
+    assert post.launch_departure_mv(above) == pytest.approx(1.2)
     races, _ = records.read(CASES / "reliability_pairs.txt")
     assert post.reliability(races, {}, 1.62, 0.0, responses=8)["vreg_launch_mv"] == 0.0
 
@@ -258,6 +339,26 @@ def test_hd_needs_sixteen_races_from_six_dies(name):
 def test_bad_records_fail(name):
     with pytest.raises(records.RecordError):
         records.read(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["garbled_twice.txt", "garbled_challenge_twice.txt"])
+def test_record_written_twice_fails(name):
+    with pytest.raises(records.RecordError, match="written twice"):
+        records.read(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["garbled_vdda_zero.txt", "garbled_vdda_negative.txt",
+                                  "garbled_vth_zero.txt", "garbled_vth_negative.txt"])
+def test_supply_or_threshold_not_positive_fails(name):
+    with pytest.raises(records.RecordError, match="not positive"):
+        records.read(CASES / name)
+
+
+def test_same_index_in_other_conditions_and_dies_is_read():
+    races, _ = records.read(CASES / "reliability_pairs.txt")
+    assert len([race for race in races if race.index == 0]) == 4
+    races, _ = records.read(CASES / "hd_six.txt")
+    assert len([race for race in races if race.index == 0]) == 6
 
 
 def test_delta_within_the_check_is_read():
