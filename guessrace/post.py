@@ -24,6 +24,10 @@ HD_CHALLENGES = 16
 RESPONSES = len(stimulus.challenges("reliability"))
 HALF_RESPONSES = 2
 
+# A race without both arbiter inputs reads as a change of a whole ns,
+# finite and far above any row.
+INCOMPLETE_CHANGE_PS = 1000.0
+
 # The pacer window opens 0.2 ns before each launch.
 WINDOW_LEAD_NS = 0.2
 
@@ -53,7 +57,7 @@ def largest_change(first, second):
     for key in first:
         a, b = first[key], second[key]
         if not (a.complete and b.complete):
-            return math.inf
+            return INCOMPLETE_CHANGE_PS
         changes.append(abs(a.delta_ps - b.delta_ps))
     return max(changes)
 

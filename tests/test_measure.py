@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_measure.py  Known answers for the measurement code
 # ----------------------------------------------------------------------
+import math
 import pathlib
 
 import pytest
@@ -224,6 +225,10 @@ FULL_RELIABILITY = {
     "vdda_swing_mv": 50.0,
     "flip_percent": 6.25,
     "added_flip_percent": 9.375,
+    "expected_flip_percent": 100 * 0.0937500 / 17.1168434 / math.sqrt(2 * math.pi),
+    "mean_abs_shift_ps": 0.09375,
+    "raced_sigma_ps": 17.1168434,
+    "threshold_ps": 0.0,
     "delta_shift_ps": 0.9,
     "tol_delta_ps": 0.009,
     "mean_abs_delta_ps": 14.2953125,
@@ -260,6 +265,10 @@ def test_post_prints_full_reliability_figures(tmp_path, monkeypatch, capsys):
         "vdda_swing_mv = 50",
         "flip_percent = 6.25",
         "added_flip_percent = 9.375",
+        "expected_flip_percent = 0.218503",
+        "mean_abs_shift_ps = 0.09375",
+        "raced_sigma_ps = 17.1168",
+        "threshold_ps = 0",
         "delta_shift_ps = 0.9",
         "tol_delta_ps = 0.009",
         "mean_abs_delta_ps = 14.2953",
