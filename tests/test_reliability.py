@@ -227,3 +227,12 @@ def test_split_figures_and_table(tmp_path):
     lines = (tmp_path / "split.txt").read_text().splitlines()
     assert lines[0].startswith("# race quiet_ps")
     assert len(lines) == 3 and lines[1].split()[-1] == "yes"
+
+
+def test_an_incomplete_race_changes_by_a_finite_failing_figure():
+    complete = selection("half", [10.0, -20.0])
+    broken = dict(complete)
+    broken[(0, 1)] = records.Race("aggressed", 0, 1, 1.0, -1.0, 0.0, 0.7, 1.8, 0.0, 1.8, 0.0, 1.8)
+    change = post.largest_change(complete, broken)
+    assert math.isfinite(change) and change >= 1000.0
+    assert post.largest_change(broken, complete) == change
