@@ -20,9 +20,12 @@ top path wins.
 Every block of the race runs on VREG, a 1.4 V rail made by an on-chip
 capacitor-less regulator from the 1.8 V rail VDDA. The challenge and the
 launch edge arrive at VDDA logic levels and are re-driven on VREG inside
-the array, so noise that the processor's logic puts on VDDA reaches the
-race only through the regulator. Both paths switch on every edge, so
-the race draws the same charge whichever path wins.
+the array. Noise that the processor's logic puts on VDDA reaches the race
+through the regulator and through the challenge lines, which run beside
+the path nodes and couple more to one path of a stage than to the other.
+On the drawn array the lines carry most of it (section 4). Both paths
+switch on every edge, so the race draws the same charge whichever path
+wins.
 
 ::
 

@@ -18,7 +18,8 @@ part that will carry it, and that part stands in signoff/pending.
 
 The table lists the first review (R1 to R12) and the second (S1 to S5).
 The review of the first transistor-level cut and the plan review after it
-are in section 2.
+are in section 2, and the review of the drawn, modelled IP and the plan
+review after it in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +163,8 @@ are in section 2.
        (10 us) after reset release, with VDDA, VREF and IBIAS valid
        before release, and the logic bench checks the delay.
      - logic_tb (logic_bench, logic_reset) and the sequence bench
-       (logic_in_circuit, a hold of 202 clocks seen), CI run
+       (logic_in_circuit, a hold of 200 clocks after the reset
+       synchroniser seen), CI run
    * - S5
      - Sixteen random challenges may hold no race led by 20 ps in one
        order, so a circuit stuck at one answer passes the function rows.
@@ -330,3 +332,224 @@ them are named in doc/design_notes.rst.
        racing edges interact inside a stage, and stands in
        signoff/pending after three recorded attempts.
      - model_prediction, CI run, doc/design_notes.rst section 10
+
+
+3. Findings on the drawn, modelled IP
+=====================================
+
+The IP with its core drawn and extracted, its model, its logic and its
+datasheet was reviewed by three reviewers who had no part in it: one ran
+probe decks on the netlists, one mutated copies of the measurement code
+and the logic and compared the documents with a clean-clone CI run, and
+one compared the model with transistor results and published figures
+(D1 to D14). The plan for the variant, the added-flip measurement and
+the whole IP drawn was then read by two reviewers in turn (P6 to P10).
+No limit was eased. A finding whose fix belongs to later work names that
+work, which stands in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Both multiplexers of gr_stage hang on the same minimum select
+       inverters, so the earlier racing edge slows the later one by up
+       to 7.3 ps and moves the running difference by up to 4.5 ps a
+       stage (schematic probe, tt). The additive model then misses each
+       copy's mixed race by 0.15 to 0.21 sigma.
+     - Serious
+     - One select inverter pair for each multiplexer, one in each
+       mirrored half. Later work, with the whole IP drawn.
+     - model_prediction (pending, three attempts recorded), pending
+       item stage_select_repair
+   * - D2
+     - The model is fed from extracted core copies but its agreement is
+       taken against the schematic's sigma, while the extracted array's
+       own sigma is about 1.5 times the schematic's.
+     - Serious
+     - No gate, because a like-for-like row would fail a correct model
+       about one run in five (P10). The model is to print its sigma
+       beside its own copies' sample sigma for the all-zero and all-one
+       challenges, and a recorded make target is to give the extracted
+       array's sigma from 64 samples. Later work, with the stage repair.
+     - pending item model_like_for_like
+   * - D3
+     - The aggressor moves a race's difference by tens of femtoseconds,
+       while the reliability bench's own numerical change of a
+       difference is 0.12 to 0.45 ps, so the counted added flips are
+       mostly numerical and a true 1% would read 0% one time in 13.
+     - Serious
+     - The count stays as the specification's figure. Beside it the own
+       row added_flip_expected holds 100 phi(theta/sigma) E|shift| /
+       sigma to 0.5% at every corner, from the shift of every race that
+       the bench already makes. It is an upper estimate, because both
+       runs' numerical errors add to the shift. make shift-split
+       measures the linear part at +A and -A with half-tolerance
+       repeats on four races a sample outside CI.
+     - added_flip_expected (CI run), tests/test_reliability.py, make
+       shift-split (doc/design_notes.rst, section 5)
+   * - D4
+     - A 50 mV VDDA edge reaches the race mostly through the challenge
+       and launch buffers, because each c line couples more to the
+       previous stage's b node than to its t node. The claim that VDDA
+       reaches the race only through the regulator was wrong.
+     - Serious
+     - The claim is corrected in README.md and the datasheet. A VSS
+       shield or a spine symmetric to t and b is later work, with the
+       whole IP drawn.
+     - make shift-split (linear shift of each race), pending item
+       challenge_shield
+   * - D5
+     - With VREF scaled to 0.29 to 0.43 V the regulator's NMOS tail
+       collapses at ss, 1.62 V, 0 C, and gr_rspup does not switch at
+       0.8 V or below, so the sub-threshold variant can reuse neither.
+     - Serious
+     - The variant gets its own regulator and level shifters. Later
+       work.
+     - pending item subthreshold_variant
+   * - D6
+     - make main failed on a fresh clone (no build/lvs/gr_launch.spice),
+       and after make layout pex it printed raw race columns with the
+       lead in unlabelled femtoseconds.
+     - Serious
+     - main depends on pex, and guessrace/show.py prints each die's
+       responses as challenge, RESP, lead in ps and judgement.
+     - tests/test_show.py, make main from a fresh clone
+   * - D7
+     - .ci/run printed signoff/pending with grep, which exits 1 under set
+       -e once the list is empty.
+     - Serious
+     - sed prints the list, which passes when it is empty and fails when
+       the file is missing.
+     - tests/test_ci.py
+   * - D8
+     - The all-zero sigma of the extracted copies is about twice their
+       all-one sigma, because pass steps vary more than cross steps.
+     - Minor
+     - The model is consistent with the held-out hd races. The all-one
+       sigma is to be printed beside the all-zero one and rerun after
+       the stage repair.
+     - pending item model_like_for_like
+   * - D9
+     - CI took 48 min 48 s and 17,009 CPU-s on eight cores against
+       10,220 CPU-s on two, and the 30-minute aim was not met.
+     - Minor
+     - The benches are listed longest run first, the drawn blocks'
+       configurations run beside the whole IP's, and the ledger gives
+       both machine configurations.
+     - doc/design_notes.rst, section 3
+   * - D10
+     - README's arbiter_tie row swapped tt and ff_hot, gr_core.toml
+       quoted stale sigmas, and the datasheet gave the 0.39% added flip
+       without its numerical caveat.
+     - Minor
+     - Corrected from the final CI run. doc/results.py (make results)
+       prints every row's figure with its corner from the run folders.
+     - make results on the final CI run
+   * - D11
+     - A dead arbiter read 0, a pass, on arbiter_regeneration. The
+       reliability calibration fell back to a fixed 4.6 ns race. The
+       reliability post never checked that it read 32 responses a
+       condition. The sequence judge passed a hold of 199 clocks,
+       because it counted from the reset release and not from the
+       synchroniser's.
+     - Minor
+     - The arbiter bench prints a growth of 10 ns a decade when any of
+       its four races lacks its right answer. The calibration has no
+       fallback, and the post script refuses a run without a pacer
+       window, a race outside it, or a condition short of its races.
+       The judge counts the hold after the two-clock synchroniser.
+     - arbiter bench with a dead arbiter (design notes, section 4),
+       test_a_run_short_of_its_responses_fails,
+       test_a_race_outside_the_pacer_window_fails,
+       test_failed_calibration_header_fails,
+       test_hold_counted_after_the_synchroniser
+   * - D12
+     - reliability_numerics bounds the change of a difference on 2 of
+       32 races, not the error of the shift that the flips depend on.
+       Its claim that one 32 GHz sine meets it named no run, and the
+       zero-amplitude control compared two runs of the same netlist and
+       options, so it could only read zero.
+     - Minor
+     - The control is dropped. make shift-split repeats every run of its
+       split at twice the pacer and half the tolerance, so the error of
+       each shift is bounded on the shift itself, from a named run.
+     - make shift-split (doc/design_notes.rst, section 5)
+   * - D13
+     - Of 107 mutants of the measurement code, 12 survived that were
+       real gaps: a duplicated race line, a supply of 0 or less, an
+       incomplete race skipped, only 4-race records tested, reliability
+       bits read at settle time, the 200-clock constant, a second reset,
+       the same-die check and a crossing before launch in the model
+       bench, and the seed check.
+     - Minor
+     - A case with a known answer for each, and a check that refuses a
+       challenge line written twice. Each case was shown to fail a
+       mutant made by hand on a copy. No case is a listed miss.
+     - test_record_written_twice_fails,
+       test_supply_or_threshold_not_positive_fails,
+       test_incomplete_races_are_errors,
+       test_reliability_of_full_length_records,
+       test_reliability_reads_the_bits_at_capture,
+       test_hold_counted_after_the_synchroniser, test_reset_asserted_again,
+       test_repeated_die_fails,
+       test_crossing_before_the_start_is_skipped,
+       test_bench_gives_each_deck_its_own_seed
+   * - D14
+     - The benches feed IBIAS from an ideal current source and VREF from
+       an ideal source behind 10 kohm, and the IP has no power-down, so
+       an integrator did not know what reference and bias the rows hold
+       for.
+     - Minor
+     - The datasheet states the VREF range and ripple and the IBIAS
+       range and source for which the rows hold, from named runs.
+     - INPUTS_COVERED_BY
+   * - P6
+     - Below threshold the race takes microseconds, so a period near
+       1 us and the function rows' 3 ns and 20 ps rules fail the variant
+       by construction.
+     - Serious
+     - VSUB and the period are set first from a ss_cold run of the first
+       stage chain, and the variant's rows are written in its own
+       period, time constant and offset sigma. Later work.
+     - pending item subthreshold_variant
+   * - P7
+     - An energy ranking at one rate ranks the regulators' bias, not the
+       delay lines.
+     - Serious
+     - Energy in two parts, the charge a response draws above idle and
+       the regulator's idle power, at a common rate and at each line's
+       fastest. Later work.
+     - pending item subthreshold_variant
+   * - P8
+     - Resolving the shift to a fifth of its rms costs about 120 CPU-s a
+       race, which does not fit CI, and (shift at +A less shift at -A) /
+       2 keeps half the difference of two runs' errors.
+     - Serious
+     - The CI row is the expected rate from today's shifts, an upper
+       estimate. The +A and -A split with its half-tolerance repeats is
+       a recorded make target on four races a sample. The A/10 run is
+       not made.
+     - added_flip_expected, make shift-split
+   * - P9
+     - Listing gr_top with its layout would hide its drawn children, so
+       the benches would simulate Magic's separate fingers and benches
+       without gr_top would fall back to stripped schematics.
+     - Serious
+     - gr_top stays an included composite, and gr_ldo and gr_rspup are
+       to be listed as leaves with their layouts. Later work.
+     - pending item whole_ip_drawn
+   * - P10
+     - A like-for-like agreement row against the extracted sigma would
+       fail a correct model about one run in five, and 64 extracted
+       samples cost about 2,700 CPU-s.
+     - Serious
+     - No gate. The model's sigma is to be printed beside its own
+       copies' on the same dies, and the extracted sigma is a recorded
+       make target. Later work.
+     - pending item model_like_for_like

@@ -9,8 +9,12 @@ identity block for processor dies. A rising LAUNCH edge enters two
 nominally equal delay paths, sixteen switch-box stages pass or swap them
 under a 16-bit challenge, and a NAND latch decides which edge came first.
 RESP is 1 when the top path wins. Every block of the race runs on a 1.4 V
-rail (VREG) made by an on-chip regulator from the 1.8 V rail, so the
-processor's noise on VDDA reaches the race only through the regulator.
+rail (VREG) made by an on-chip regulator from the 1.8 V rail. The
+challenge and LAUNCH arrive at VDDA levels and are re-driven on VREG,
+but the challenge lines run beside the path nodes, so the processor's
+noise on VDDA reaches the race through them as well as through the
+regulator, and on the drawn array mostly through them. Both paths switch
+on every edge, so what arrives is common to both paths to first order.
 
 ```
  VDDA 1.8 V ──┬──────────────────────────────────────────────────────────┐
