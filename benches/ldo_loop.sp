@@ -11,7 +11,8 @@ vagg vagg vsup 0
 rsup vagg vdda 1
 vref vrefs 0   1.0
 rref vrefs vref 10k
-iref vdda ibias 10u
+.param bias_ua = 10
+iref vdda ibias {bias_ua * 1e-6}
 
 * ----------------------------------------------------------------------
 * Regulator, probe and load
@@ -42,9 +43,21 @@ set wr_vecnames
 let worst_pm  = 1000
 let worst_ugf = 0
 let worst_dc  = 0
+let vreg_low  = 10
+let vreg_high = 0
 
 foreach load 0 10u 25u 50u
   alter iload dc = $load
+
+  * regulated level, loop closed at DC through vprobe
+  op
+  let level = v(vreg)
+  if level < vreg_low
+    let vreg_low = level
+  end
+  if level > vreg_high
+    let vreg_high = level
+  end
 
   * voltage injection
   alter @vprobe[acmag] = 1
@@ -105,5 +118,7 @@ end
 echo "pm_deg = $&worst_pm"
 echo "ugf_mhz = $&worst_ugf"
 echo "dc_gain_db = $&worst_dc"
+echo "vreg_low_v = $&vreg_low"
+echo "vreg_high_v = $&vreg_high"
 .endc
 .end

@@ -14,7 +14,8 @@ vagg vagg vsup 0
 rsup vagg vdda 1
 vref vrefs 0   1.0
 rref vrefs vref 10k
-iref vdda ibias pwl(0 0 0.2u 0 1.2u 10u)
+.param bias_ua = 10
+iref vdda ibias pwl(0 0 0.2u 0 1.2u {bias_ua * 1e-6})
 
 * ----------------------------------------------------------------------
 * Regulator and line, launch idle
