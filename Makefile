@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main control crossings logic
+.PHONY: all netlists layout pex rtl plot figures check-generated tables pytest signoff test main control crossings inputs logic
 
 DRAWN := gr_stage gr_launch gr_arbiter
 
@@ -82,6 +82,19 @@ CROSSINGS := ss_high_cold,ff_low_hot,ss_cold_passive_low,ff_hot_passive_high
 crossings:
 	signoff sim design/crossings.toml ldo_loop ldo_startup arbiter path_skew path_mismatch \
 	  --corner $(CROSSINGS) --samples 2 --out build/crossings
+
+# regulator over its bias and reference inputs, and the race against a
+# VREF step, recorded outside CI
+INPUT_CORNERS := tt,ss_cold,ff_hot
+inputs:
+	signoff sim design/inputs.toml ldo_loop ldo_startup --corner $(INPUT_CORNERS) \
+	  --at bias_ua=5,10,20 -j 2 --out build/inputs/bias
+	signoff sim design/inputs.toml ldo_reference --corner $(INPUT_CORNERS) \
+	  --at bias_ua=5,10,20 -j 2 --out build/inputs/reference
+	signoff sim design/inputs.toml ldo_reference --corner $(INPUT_CORNERS) \
+	  --at bias_gout_us=1 -j 2 --out build/inputs/source
+	signoff sim design/inputs.toml race_reference --corner $(INPUT_CORNERS) \
+	  --samples 2 -j 2 --out build/inputs/race
 
 # logic testbenches and stock flow, in build/logic
 logic:
