@@ -8,7 +8,7 @@ Regulator transfer from VREF and VDDA to VREG, and the VREF range of the band
 * ----------------------------------------------------------------------
 * gbias is the output conductance of the bias source to VDDA, zero by
 * default as in the other benches. A 1e15 ohm resistor in its place made
-* every operating point four times slower.
+* every operating point 3.6 times slower.
 .param reference    = 1.0
 .param bias_ua      = 10
 .param bias_gout_us = 0
@@ -44,7 +44,6 @@ set wr_vecnames
 
 let ref_low_gain   = 0
 let ref_peak_gain  = 0
-let ref_peak_mhz   = 0
 let ref_band_mhz   = 0
 let ref_gain_97mhz = 0
 let sup_low_gain   = 0
@@ -102,7 +101,6 @@ foreach load 0 10u 25u 50u
   end
   if top > ref_peak_gain
     let ref_peak_gain = top
-    let ref_peak_mhz  = top_mhz
   end
   if edge_mhz > ref_band_mhz
     let ref_band_mhz = edge_mhz
@@ -181,7 +179,6 @@ end
 
 echo "ref_low_gain = $&ref_low_gain"
 echo "ref_peak_gain = $&ref_peak_gain"
-echo "ref_peak_mhz = $&ref_peak_mhz"
 echo "ref_band_mhz = $&ref_band_mhz"
 echo "ref_gain_97mhz = $&ref_gain_97mhz"
 echo "sup_low_gain = $&sup_low_gain"
