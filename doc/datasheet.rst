@@ -431,3 +431,77 @@ folders of the CI run, and each names its source.
 
 .. image:: ldo_loop.png
    :width: 80%
+
+10. Reference and bias inputs
+=============================
+
+gr_ldo sets VREG to 1.4 times VREF, through a divider of seven equal
+units tapped at five, and mirrors IBIAS three times into the tail of its
+OTA. The regulator's rows hold at tt, ss_cold and ff_hot for the input
+conditions given below. These rows are a phase margin of 45 deg or more
+from idle to 50 uA, start-up into 1.4 V +-2% within 10 us, and VREG
+within 1.4 V +-2% from idle to 50 uA. The conditions are narrower than
+the VREF range of sections 2 and 8, which they replace.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Input
+     - Condition
+     - Run
+   * - VREF, DC
+     - 0.988 to 1.009 V with IBIAS at 10 uA. 0.994 to 1.003 V over IBIAS
+       of 5 to 20 uA
+     - 2 (ldo_reference)
+   * - VREF ripple
+     - 20 uVpp or less up to 100 MHz, 100 uVpp or less above
+     - 2 and 4 (ldo_reference, race_reference)
+   * - IBIAS, DC
+     - 10 uA nominal, 5 to 20 uA with VREF at 1.000 V
+     - 1 (ldo_loop, ldo_startup)
+   * - IBIAS source
+     - Current into the pin from VDDA, with an output resistance to VDDA
+       of 1 Mohm or more. Its whole DC current, including the share
+       through that resistance, is the IBIAS above
+     - 3 (ldo_reference)
+
+The runs are the four commands of `make inputs`, listed below. Runs 1
+to 3 simulate the regulator's schematic loaded by the extracted core
+with mismatch off. Run 4 simulates gr_top with the extracted core and
+two mismatch samples at each corner.
+
+1. `signoff sim design/inputs.toml ldo_loop ldo_startup --corner
+   tt,ss_cold,ff_hot --at bias_ua=5,10,20 -j 2 --out build/inputs/bias`
+2. `signoff sim design/inputs.toml ldo_reference --corner
+   tt,ss_cold,ff_hot --at bias_ua=5,10,20 -j 2 --out
+   build/inputs/reference`
+3. `signoff sim design/inputs.toml ldo_reference --corner
+   tt,ss_cold,ff_hot --at bias_gout_us=1 -j 2 --out build/inputs/source`
+4. `signoff sim design/inputs.toml race_reference --corner
+   tt,ss_cold,ff_hot --samples 2 -j 2 --out build/inputs/race`
+
+At low frequency VREG follows VREF with a gain of 1.36 to 1.39, and a
+doubling of IBIAS raises VREG by 8 to 11 mV at ff_hot. Both inputs
+therefore draw on the same 2% band, and the range of each is given with
+the other at its nominal value. The ends of the IBIAS range were set at
+ff_hot, where VREG was 1.3808 V at 5 uA and 50 uA of load, and 1.4232 V
+at 20 uA and idle (run 1). The least phase margin in that range was
+57.8 deg (ss_cold, 5 uA) and the longest start-up 0.91 us.
+
+Up to 100 MHz VREG carries at most 1.45 times the VREF ripple (run 2,
+ss_cold, 5 uA, peaking at 18 MHz), and at 97 MHz and above at most 0.26
+times. A mV on VREG moves a race difference at the arbiter inputs by
+0.08 to 0.77 ps over the six dies of run 4. The ripple bound keeps the
+VREG ripple from VREF under 30 uVpp and its race shift under 0.012 ps.
+The VDDA aggressor of section 4 puts 0.08 to 0.33 mVpp on VREG at
+97 MHz (50 mV times the VDDA gain of run 2 at 10 uA), and moves race
+differences by 0.01 to 0.16 ps (guess-race design notes, section 2).
+
+The conditions hold for mismatch off. The regulator's own offset moved
+VREG at idle to between 1.380 and 1.422 V over the six dies of run 4,
+which takes from the same band, and no row bounds it yet (guess-race
+design notes, section 6). A DC change of VREF moves every race
+difference by 0.10 to 1.07 ps a mV (run 4). The flip rates of section 4
+were shown with VREF at exactly 1.0 V at every corner, so VREF must not
+drift between the enrolment read and later reads.
