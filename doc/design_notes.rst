@@ -1014,3 +1014,242 @@ the slow and fast Liberty corners, a 5% derate and a hold margin of
 the process may use. In the CI run the block
 held 106 cells after synthesis (43 flip-flops), and 223 instances with
 taps and 2402 um2 of cells on a die of 6457 um2 once routed.
+
+12. Reference and bias inputs
+=============================
+
+The benches feed VREF from 1.0 V behind 10 kohm and IBIAS from an ideal
+10 uA source. The runs below find the inputs over which the regulator's
+rows hold, for datasheet section 10. ldo_loop and ldo_startup take the
+bias current as the parameter bias_ua (10 by default), and ldo_loop
+prints the lowest and highest VREG over its load points from an op at
+each. ldo_reference gives the transfer from VREF and from VDDA to VREG
+at the same load points and the VREF range of the 2% band, and its
+parameter bias_gout_us adds an output conductance from the bias pin to
+VDDA. race_reference races one die twice from its operating point, at
+VREF = 1.0 V and step_mv (5) above it, and prints the change of the
+all-zero delta per mV of VREF and of VREG at the launch. The runs are
+those of `make inputs`, numbered as in datasheet section 10, with 2.5
+and 40 uA from `signoff sim design/inputs.toml ldo_loop ldo_startup
+--corner tt,ss_cold,ff_hot -j 2 --at bias_ua=2.5,5,20,40 --out
+build/work/bias_coarse`. Every run is on the regulator's schematic
+loaded by the extracted core.
+
+Each cell of the bias sweep gives the phase margin, the start-up time
+and the lowest and highest VREG from idle to 50 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2.5 uA
+     - 61.5 deg, 0.82 us, 1.3750 to 1.3942 V
+     - 50.4 deg, 0.92 us, 1.3796 to 1.3943 V
+     - 74.8 deg, 0.78 us, 1.3707 to 1.3993 V, missed
+   * - 5 uA
+     - 67.5 deg, 0.82 us, 1.3818 to 1.3999 V
+     - 57.8 deg, 0.91 us, 1.3847 to 1.3985 V
+     - 78.4 deg, 0.75 us, 1.3808 to 1.4075 V
+   * - 10 uA
+     - 70.0 deg, 0.81 us, 1.3892 to 1.4057 V
+     - 61.9 deg, 0.91 us, 1.3902 to 1.4029 V
+     - 79.6 deg, 0.74 us, 1.3913 to 1.4154 V
+   * - 20 uA
+     - 70.7 deg, 0.81 us, 1.3967 to 1.4116 V
+     - 64.1 deg, 0.90 us, 1.3960 to 1.4078 V
+     - 79.5 deg, 0.73 us, 1.4017 to 1.4232 V
+   * - 40 uA
+     - 70.9 deg, 0.81 us, 1.4048 to 1.4187 V
+     - 65.9 deg, 0.90 us, 1.4026 to 1.4140 V
+     - 79.1 deg, never in band (20 us), 1.4126 to 1.4324 V, missed
+
+The phase margin never sets the range. VREG rises with the bias current
+at every load point, and ff_hot sets both ends. The range of 5 to 20 uA leaves 8.8 mV of the band at the low end and 4.8 mV
+at the high end there.
+
+The regulator's transfers at IBIAS = 10 uA (run 2) are given below.
+Gains are the largest over the four load points, and the range of VREF
+is the one over which VREG stays within 1.372 to 1.428 V at all of them.
+VREG is linear in VREF across the band, so the deck takes the ends from
+the level and the low-frequency gain, and an op at each end read exactly
+1.372 and 1.428 V in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF to VREG, 10 Hz
+     - 1.378
+     - 1.385
+     - 1.360
+   * - VREF to VREG, peak
+     - none
+     - 1.393 at 14.5 MHz
+     - none
+   * - VREF to VREG, -3 dB edge (50 uA)
+     - 30.2 MHz
+     - 39.8 MHz
+     - 17.4 MHz
+   * - VREF to VREG, 97 MHz
+     - 0.188
+     - 0.206
+     - 0.134
+   * - VDDA to VREG, 10 Hz and 97 MHz
+     - 0.0163, 0.0050
+     - 0.0170, 0.0066
+     - 0.0271, 0.0016
+   * - VREF range, 10 uA
+     - 0.9875 to 1.0163 V
+     - 0.9868 to 1.0181 V
+     - 0.9859 to 1.0093 V
+   * - VREF range, 5 uA
+     - 0.9929 to 1.0205 V
+     - 0.9908 to 1.0213 V
+     - 0.9935 to 1.0153 V
+   * - VREF range, 20 uA
+     - 0.9821 to 1.0119 V
+     - 0.9827 to 1.0146 V
+     - 0.9783 to 1.0035 V
+   * - VDDA to VREG with 1 Mohm to VDDA (run 3)
+     - 0.0170, 0.0047
+     - 0.0175, 0.0063
+     - 0.0278, 0.0012
+
+The largest VREF gain in the bias range is 1.454 at 18.2 MHz (ss_cold,
+5 uA, 50 uA load), and at 97 MHz it is at most 0.264 (ss_cold, 20 uA),
+falling above. A bias source of 1 Mohm raises the low-frequency VDDA
+gain by 3 to 4% and lowers it at 97 MHz. At 100 kohm (tt, `signoff sim
+design/inputs.toml ldo_reference --corner tt -j 2 --at
+bias_gout_us=1,10 --out build/work/ref_gout`) the gain at 10 Hz rose to
+0.0194, and the VREF range of 0.9818 to 1.0116 V was that of about
+20 uA from an ideal source. The output resistance therefore matters
+through the DC current it adds, and 1 Mohm keeps that small.
+
+The dies of run 4 are given below. The VREG step for the 5 mV step of
+VREF was 6.75 to 6.94 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Delta
+     - VREG at idle
+     - Change a mV of VREF
+     - Change a mV of VREG
+   * - tt, sample 1
+     - 33.808 ps
+     - 1.3845 V
+     - -381 fs
+     - -277 fs
+   * - tt, sample 2
+     - 127.098 ps
+     - 1.4125 V
+     - -601 fs
+     - -436 fs
+   * - ss_cold, sample 1
+     - 101.275 ps
+     - 1.3803 V
+     - -896 fs
+     - -647 fs
+   * - ss_cold, sample 2
+     - 201.715 ps
+     - 1.4100 V
+     - -1073 fs
+     - -774 fs
+   * - ff_hot, sample 1
+     - -3.203 ps
+     - 1.3968 V
+     - -103 fs
+     - -76 fs
+   * - ff_hot, sample 2
+     - 75.074 ps
+     - 1.4219 V
+     - -314 fs
+     - -232 fs
+
+A 1 mV step at tt (`signoff sim design/inputs.toml race_reference
+--corner tt -j 2 --samples 2 --at step_mv=1 --out build/work/race_step1`)
+gave -388 and -609 fs a mV of VREF, within 2% of the 5 mV step. The
+change does not scale with the delta alone, as the ff_hot die near a
+tie shows.
+
+The plan's budget of 1 mVpp of VREG ripple would move a race by up to
+0.39 ps at ss_cold, more than twice what the aggressor does, so the
+VREF ripple bound was set from the race shift. 20 uVpp up to 100 MHz
+and 100 uVpp above put at most 29 uVpp on VREG, which moves a race by
+0.012 ps or less. The same sensitivities applied to the aggressor's
+VREG ripple at 97 MHz (50 mV times the VDDA gain above) give 0.035 to
+0.055 ps at tt and 0.11 to 0.13 ps at ss_cold, in line with the 0.01
+to 0.16 ps of section 2.
+
+Two of the six dies idle at 1.3845 V (tt) and 1.3803 V (ss_cold), 12.5
+and 8.3 mV above the band, while the nominal die loses 16.5 mV (tt) and
+12.7 mV (ss_cold) from idle to 50 uA. The ranges of the datasheet are
+therefore for the nominal die, and the regulator's offset (section 6)
+remains open.
+
+These attempts failed.
+
+1. A DC sweep of VREF from 0.95 to 1.05 V in 0.25 mV steps, for the
+   band's ends. Every point needed true gmin stepping, and the run was
+   stopped after about 600 CPU-s. The ends now come from the level and
+   the gain, checked by op.
+2. A 1e15 ohm resistor as the default bias source resistance. An op
+   took 2.5 s against 0.7 s without it. The conductance is now a G
+   source, zero by default.
+
+ldo_reference at 10 uA took 36 CPU-s of ngspice for the three corners
+(`signoff sim signoff/guess-race.toml ldo_reference --corner
+tt,ss_cold,ff_hot -j 2 --out build/work/ci_ref`, 39 s for the command),
+under a minute, so CI runs it and prints the VREF range as the stretch
+rows vref_range_low and vref_range_high, at the datasheet's 0.988 and
+1.009 V. The op points added 2 CPU-s to ldo_loop at tt.
+The rest is `make inputs`, timed command by command under /usr/bin/time
+below, while other simulations shared the machine. The CPU of each
+ngspice process was read from /proc twice a second by a script kept
+outside the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulations
+     - CPU
+     - Each simulation
+   * - 1, bias sweep
+     - 18
+     - 159 s
+     - 4.3 to 17.4 s
+   * - 2, ldo_reference at 5, 10 and 20 uA
+     - 9
+     - 145 s
+     - 6.8 to 25.8 s
+   * - 3, ldo_reference with 1 Mohm
+     - 3
+     - 51 s
+     - 6.1 to 20.3 s
+   * - 4, race_reference
+     - 6
+     - 124 s
+     - 16.7 to 22.1 s
+   * - 2.5 and 40 uA, with 5 and 20 uA
+     - 24
+     - 213 s
+     - not read
+   * - 100 kohm at tt
+     - 2
+     - 40 s
+     - not read
+   * - 1 mV step at tt
+     - 2
+     - 50 s
+     - not read
+
+The four commands of `make inputs` took 479 CPU-s and 4 min 14 s in
+all.
