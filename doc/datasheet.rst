@@ -64,7 +64,7 @@ The pins of gr_top are listed below.
      - Ground
    * - VREF
      - input
-     - Regulator reference, 0.9 to 1.1 V (1.0 V nominal) through 10 kohm or less
+     - Regulator reference, 1.000 V (0.988 to 1.009 V, section 10) through 10 kohm or less
    * - IBIAS
      - input
      - Regulator bias, 10 uA into the pin from VDDA
@@ -395,7 +395,7 @@ layout/plot_layout.py.
 
 The following must be observed.
 
-* VREF must be 0.9 to 1.1 V and IBIAS 10 uA, and VDDA must stay within
+* VREF and IBIAS must meet section 10, and VDDA must stay within
   1.62 to 1.98 V. VREG reaches its band within 1 us of the VDDA ramp
   (ldo_startup, schematic, section 4), so
   the first launch must wait at least 10 us after power-up and after
@@ -443,8 +443,7 @@ units tapped at five, and mirrors IBIAS three times into the tail of its
 OTA. The regulator's rows hold at tt, ss_cold and ff_hot for the input
 conditions given below. These rows are a phase margin of 45 deg or more
 from idle to 50 uA, start-up into 1.4 V +-2% within 10 us, and VREG
-within 1.4 V +-2% from idle to 50 uA. The conditions are narrower than
-the VREF range of sections 2 and 8, which they replace.
+within 1.4 V +-2% from idle to 50 uA.
 
 .. list-table::
    :header-rows: 1
