@@ -507,8 +507,12 @@ work, which stands in signoff/pending until it is built.
        for.
      - Minor
      - The datasheet states the VREF range and ripple and the IBIAS
-       range and source for which the rows hold, from named runs.
-     - INPUTS_COVERED_BY
+       range and source for which the rows hold, from named runs. The
+       VREF range it gave before, 0.9 to 1.1 V, was wrong, because VREG
+       follows 1.4 times VREF and leaves its 2% band outside 0.988 to
+       1.009 V.
+     - make inputs (datasheet, section 10), ldo_reference bench in CI
+       (vref_range_low, vref_range_high)
    * - P6
      - Below threshold the race takes microseconds, so a period near
        1 us and the function rows' 3 ns and 20 ps rules fail the variant
