@@ -109,7 +109,7 @@ target exits non-zero when a row is missed or a record is missing or
 garbled.
 
 The tests, which CI runs (pytest, then `signoff run` on each configuration
-in signoff/):
+in signoff/, the drawn blocks' own beside the whole IP's):
 
     make test
 
@@ -122,11 +122,16 @@ folder of the last `signoff run`, and needs matplotlib. `make
 layout` draws the core into build/gds and writes the LVS netlists into
 build/lvs, `make pex` writes the array's extraction with its fingers
 joined, and `make plot` renders doc/layout_core.png. `make tables`
-regenerates the sizing tables in design/tables, `make crossings` runs
-each block's shortest bench at the crossing corners, and `make control`
-runs the reliability bench at tt with the aggressor at zero amplitude.
-That target exits non-zero while the row reliability_numerics is
-missed, as signoff sim does for any missed row.
+regenerates the sizing tables in design/tables, and `make crossings` runs
+each block's shortest bench at the crossing corners. `make results`
+prints every row's figure with its corner from the last runs of
+signoff/, as the table of section 1 quotes them. Two recorded
+measurements run outside CI. `make shift-split` races four responses a
+sample at every corner quiet, at +50 mV and at -50 mV of aggressor,
+each repeated at twice the pacer and half the tolerance, and prints the
+aggressor's linear shift of each race with its numerical error (about
+1.5 CPU-hours). `make inputs` runs the regulator and the race over the
+VREF and IBIAS conditions of the datasheet's section 10.
 
 ## 3. Simulation cost
 
