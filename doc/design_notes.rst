@@ -464,6 +464,32 @@ Each failure met so far is listed with its cause and fix.
     minutes without a race. The tail was removed. The records now carry
     each condition's aggressor delay, which showed the same delay after
     every reset.
+20. The arbiter bench printed a growth of 0 ns a decade, a pass, for a
+    dead arbiter, because both of its windows then read the whole
+    10 ns. A failed 5 ps race alone would have printed -9.14 ns, which
+    meets the limit by being negative. The bench now prints 10 ns a
+    decade when any of its four races lacks its right answer. With the
+    latch outputs tied by a temporary source, `signoff sim
+    signoff/guess-race.toml arbiter --corner tt` printed 0 before the
+    fix and 10 after it, and the working arbiter 0.196 in both.
+21. The reliability calibration fell back to a fixed 4.6 ns race when
+    it found no arbiter input edge, while the extracted race at ss_cold
+    takes about 4.7 ns, so a broken calibration could leave races
+    outside the pacer window unnoticed. The deck now writes a window of
+    -1 s and stops, and the post script refuses such a run, a race that
+    reaches the arbiter outside its window, and a condition with other
+    than its 32 races (2 for the half-tolerance repeat).
+22. The sequence judge counted the 200-clock hold from the first clock
+    edge that reads the reset released, while gr_seq starts its count
+    two clocks later, after its reset synchroniser. A hold of 199
+    clocks then passed, because its seventeenth launch fell on the
+    bench's last edge and was never captured. The judge now counts
+    after the synchroniser, and cases of 199, 200 and 201 clocks hold
+    it (test_hold_counted_after_the_synchroniser).
+23. The datasheet gave VREF as 0.9 to 1.1 V, the plan's range for the
+    OTA's headroom. VREG follows 1.4 times VREF, so it leaves its 2%
+    band outside 0.988 to 1.009 V (section 12). The datasheet now gives
+    that range.
 
 5. Rows not met
 ===============
@@ -856,10 +882,10 @@ the drivers arrives at the latch changed by the stages' mismatch.
 
 The first cut's reliability bench (schematic, 100 ns response period)
 was run once at tt with the aggressor at zero amplitude in both runs
-(make control, 8 samples, 256 responses). It gave
-no added flip, and every delta was the same in the two runs (a largest
-change of 0 ps), so the shared breakpoints leave no numerical difference
-between conditions. The run took 3093 s of CPU.
+(8 samples, 256 responses). It gave no added flip, and every delta was
+the same in the two runs. Both runs had the same netlist and options, so
+the control could only read zero, and it has been dropped. The shift
+split of section 5 (make shift-split) takes its place.
 
 10. Additive-delay model
 ========================
