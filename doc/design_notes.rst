@@ -519,6 +519,12 @@ were made.
    as in CI now: 0.30 ps at tt, 0.45 ps at ss_cold and 0.12 ps at ff_hot,
    in two thirds of the iterations of attempt 5 (section 3).
 
+Attempt 3 named no run. Its setting's nearest relative was run since
+in the shift split below (three sines at 32 GHz and reltol = 1e-4,
+repeated at 64 GHz and 5e-5), and moved a delta by up to 0.021 ps at tt,
+0.057 ps at ss_cold and 0.026 ps at ff_hot, which does not meet the
+row either.
+
 The row stays pending. What it protects is the numerical share of the
 added flips. By the rule of section 2 the CI figures bound it at about
 0.3% at tt (extracted sigma 96.3 ps) and 0.5% at ss_cold (schematic
@@ -530,6 +536,83 @@ top win quiet and a bottom win aggressed. The deck with one sine gave
 2.62 and 2.50 ps there and read both as top wins. The two decks differ
 by less than the half-tolerance change of 0.45 ps at ss_cold, so this
 flip can be numerical.
+
+Added flips from the shift
+--------------------------
+
+The count of added flips in 256 responses a corner can not resolve the
+aggressor's effect, because a race's difference moves under the
+aggressor by far less than the bench's numerical change of a
+difference. The count stays as the specification's figure. Beside it
+the own row added_flip_expected uses the shift of every race, its
+aggressed difference less its quiet one on the same die, challenge and
+aggressor phase, which the bench already makes. A response flips when
+the shift carries the difference across the die's arbiter threshold
+theta, so for differences of rms sigma the expected share is
+
+    rate = 100 phi(theta / sigma) E|shift| / sigma  (percent)
+
+to first order (guessrace/shift.py). sigma is the rms of the die's 32
+quiet differences. theta is taken from the die's own decisions: it lies
+between the largest lead read as a bottom win and the smallest read as
+a top win, and the point of that bracket nearest zero is used, which
+gives the largest density. Both runs' numerical errors add to |shift|
+on average, so the rate is an upper estimate. The row holds it to 0.5%
+at every corner, the mean of eight samples. A reliability run at tt
+(`signoff sim signoff/guess-race.toml reliability --corner tt
+--samples 2`) gave 0.021 and 0.030%, with mean shifts of 0.048 and
+0.063 ps and theta = 0 in both dies. The CI figures are in section 3 of
+the README.
+
+The aggressor's linear part is split from the rest by make shift-split.
+It runs the reliability deck with split_races = 4, which races the
+first four responses of each sample quiet, at +50 mV and at -50 mV of
+aggressor, with three pacer sines at 32 GHz and reltol = 1e-4, and
+repeats the three runs at 64 GHz and 5e-5. Die, challenges, aggressor
+phase and preceding races are those of the reliability conditions. The
+linear shift of a race is (shift at +A less shift at -A) / 2, and its
+numerical error is the mean of the +A and -A runs' changes between the
+two settings. The table gives the run of `make shift-split` (two
+samples of four races at each corner, extracted core, 4,515 CPU-s and
+23 min 32 s with four runs at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean linear shift
+     - Largest linear shift
+     - Largest error of a linear shift
+     - Races resolved
+     - Largest change of a run's delta
+   * - tt
+     - 0.044 ps
+     - 0.117 ps
+     - 0.017 ps
+     - 7 of 8
+     - 0.021 ps
+   * - ss_cold
+     - 0.133 ps
+     - 0.263 ps
+     - 0.030 ps
+     - 6 of 8
+     - 0.057 ps
+   * - ff_hot
+     - 0.018 ps
+     - 0.066 ps
+     - 0.014 ps
+     - 5 of 8
+     - 0.026 ps
+
+A race is resolved where its linear shift is larger than its error. The
+even part, (shift at +A plus shift at -A) / 2, was 0.010, 0.025 and
+0.002 ps in the mean, inside its own error in most races. The linear
+shifts agree with the mean shifts that the reliability bench measures
+at tt (0.048 to 0.063 ps), because its quiet and aggressed runs share
+their pacer and most of their numerical error. Taken with sigma near
+60 ps at tt and 90 ps at ss_cold (the raced differences of the CI run),
+the linear shifts give about 0.03% and 0.06% expected added flips, well
+under the specification's 1% stretch row.
 
 6. Budgets of the plan
 ======================
