@@ -439,9 +439,10 @@ work, which stands in signoff/pending until it is built.
      - CI took 48 min 48 s and 17,009 CPU-s on eight cores against
        10,220 CPU-s on two, and the 30-minute aim was not met.
      - Minor
-     - The benches are listed longest run first, the drawn blocks'
-       configurations run beside the whole IP's, and the ledger gives
-       both machine configurations.
+     - The drawn blocks' configurations run beside the whole IP's, the
+       sequence bench's row leads the own rows so that the bench no
+       longer starts last, and the ledger gives both machine
+       configurations.
      - doc/design_notes.rst, section 3
    * - D10
      - README's arbiter_tie row swapped tt and ff_hot, gr_core.toml
