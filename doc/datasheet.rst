@@ -142,10 +142,9 @@ the reset state 0xACE1, so the challenges repeat after 65,535 responses.
 4. Electrical characteristics
 =============================
 
-The figures below come from the CI run of `signoff run
-signoff/guess-race.toml` on a clean clone (commit "Reliability post
-checks that the aggressor swings VDDA and the quiet condition does not",
-88 min on two cores), with the fixed seeds that signoff sets. The netlist column says whether a figure comes
+The figures below come from the eight-core CI run of the configurations
+in signoff/ on a clean clone (commit "Design notes: the failures that
+the measurement repairs found"), with the fixed seeds that signoff sets. The netlist column says whether a figure comes
 from the extracted layout of the core (gr_core and gr_arbiter extracted
 for capacitance, with gr_ldo, gr_rspup and the kit's standard cells at
 transistor level) or from the schematic. The corners are tt (1.8 V,
@@ -183,8 +182,20 @@ ff_hot (ff, 1.98 V, 85 C, low).
    * - Added flip rate, aggressor on VDDA
      - 2% mean (1% stretch)
      - 0%
-     - 0.39%
+     - 0.39% (note)
      - 0%
+     - extracted, 8
+   * - Expected added flip rate, upper estimate
+     - 0.5% mean (own)
+     - 0.026%
+     - 0.050%
+     - 0.013%
+     - extracted, 8
+   * - Mean shift of a race under the aggressor
+     - none
+     - 0.032 to 0.063 ps
+     - 0.126 to 0.170 ps
+     - 0.010 to 0.016 ps
      - extracted, 8
    * - Path-difference sigma
      - none
@@ -266,7 +277,21 @@ flip rate compares each instance with its own responses at 1.8 V and
 27 C on the same process corner, and the added flip rate compares the
 aggressed run at the corner with the quiet one. The aggressor is a
 50 mVpp, 97 MHz square wave with 200 ps edges on VDDA through 1 ohm,
-asynchronous to the response clock. The path-difference sigma is the
+asynchronous to the response clock. The one added flip at ss_cold
+(sample 4, response 7) is a race led by 2.60 ps quiet and 2.44 ps
+aggressed at that die's arbiter threshold. The change lies inside the
+bench's numerical band (the half-tolerance change of a difference, up to
+0.45 ps at ss_cold), so the flip may be numerical, and the count can not
+resolve the aggressor's effect. The expected added flip rate is
+100 phi(theta/sigma) E|shift| / sigma, from the shift of every race
+between the quiet and the aggressed run, with theta the die's arbiter
+threshold and sigma the rms of its raced differences. Both runs'
+numerical errors add to the shift, so it is an upper estimate. The
+aggressor's linear part alone, measured at +50 mV and -50 mV with
+half-tolerance repeats on eight races a corner (make shift-split, design
+notes, section 5), was 0.044 ps tt, 0.133 ps ss_cold and 0.018 ps ff_hot
+in the mean, within 0.030 ps. A race without its right answer reads as
+an arbiter growth of 10 ns a decade. The path-difference sigma is the
 schematic's, as the specification sets it. The drawn wiring slows the
 edges, and 16 mismatch samples of the extracted circuit gave 97.9 ps at
 tt (design notes, sections 8 and 10).
@@ -371,7 +396,9 @@ in the CI run named in section 4, are given below.
 The logic also drove gr_top in ngspice through d_cosim (Icarus), with
 its LAUNCH and challenge through kit buffers on the aggressed VDDA, at
 tt: reset, the 200-clock hold and sixteen responses, each captured bit
-compared with RESP at its capture edge. Both samples gave no error, sixteen captures and a hold of 202 clocks (response words 24519 and 49918).
+compared with RESP at its capture edge. Both samples gave no error and sixteen captures, and LAUNCH first rose 200
+clocks after the reset synchroniser's release (response words 24519 and
+49918).
 
 7. Area
 =======
@@ -498,7 +525,7 @@ times. A mV on VREG moves a race difference at the arbiter inputs by
 VREG ripple from VREF under 30 uVpp and its race shift under 0.012 ps.
 The VDDA aggressor of section 4 puts 0.08 to 0.33 mVpp on VREG at
 97 MHz (50 mV times the VDDA gain of run 2 at 10 uA), and moves race
-differences by 0.01 to 0.16 ps (guess-race design notes, section 2).
+differences by 0.010 to 0.170 ps in the mean of a die (section 4).
 
 The conditions hold for mismatch off. The regulator's own offset moved
 VREG at idle to between 1.380 and 1.422 V over the six dies of run 4,

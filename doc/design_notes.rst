@@ -561,8 +561,11 @@ on average, so the rate is an upper estimate. The row holds it to 0.5%
 at every corner, the mean of eight samples. A reliability run at tt
 (`signoff sim signoff/guess-race.toml reliability --corner tt
 --samples 2`) gave 0.021 and 0.030%, with mean shifts of 0.048 and
-0.063 ps and theta = 0 in both dies. The CI figures are in section 3 of
-the README.
+0.063 ps and theta = 0 in both dies. The eight-core CI run (section 3)
+gave 0.026% at tt, 0.050% at ss_cold and 0.013% at ff_hot, from mean
+shifts of 0.032 to 0.063, 0.126 to 0.170 and 0.010 to 0.016 ps and
+raced sigmas of 60 to 117, 100 to 198 and 32 to 65 ps. theta came out
+between -2.7 and 4.8 ps where it was not zero.
 
 The aggressor's linear part is split from the rest by make shift-split.
 It runs the reliability deck with split_races = 4, which races the
@@ -608,11 +611,14 @@ A race is resolved where its linear shift is larger than its error. The
 even part, (shift at +A plus shift at -A) / 2, was 0.010, 0.025 and
 0.002 ps in the mean, inside its own error in most races. The linear
 shifts agree with the mean shifts that the reliability bench measures
-at tt (0.048 to 0.063 ps), because its quiet and aggressed runs share
-their pacer and most of their numerical error. Taken with sigma near
-60 ps at tt and 90 ps at ss_cold (the raced differences of the CI run),
-the linear shifts give about 0.03% and 0.06% expected added flips, well
-under the specification's 1% stretch row.
+(0.032 to 0.063 ps at tt, 0.126 to 0.170 ps at ss_cold and 0.010 to
+0.016 ps at ff_hot in the CI run), because its quiet and aggressed runs
+share their pacer and most of their numerical error. The expected rate
+of the CI row is therefore close to the aggressor's own, and 20 to 70
+times under the specification's 1% stretch row. A race's shift runs
+from 0.002 to 0.26 ps, so the flips it can cause are those of races
+within a quarter of a ps of the die's threshold, about one response in
+a thousand.
 
 6. Budgets of the plan
 ======================

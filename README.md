@@ -30,11 +30,12 @@ gr_core (gr_launch, sixteen gr_stage and gr_arbiter) is drawn, and the
 benches that hold it simulate its capacitance-only extraction. gr_ldo and
 gr_rspup are schematics with estimated wire loads. hd and path_mismatch
 run on the committed schematics, as the specification sets. Every figure
-below comes from the CI run of `signoff run signoff/guess-race.toml` on a
-clean clone (commit "Reliability post checks that the aggressor swings
-VDDA and the quiet condition does not"), with the fixed seeds that
-signoff sets, unless its row names another run. Only the reliability rows differ from the earlier
-clean-clone runs. signoff's table labels the extracted rows "on the
+below comes from the eight-core CI run of the configurations in signoff/
+on a clean clone (commit "Design notes: the failures that the
+measurement repairs found"), with the fixed seeds that signoff sets,
+unless its row names another run, and `make results` prints each of
+them with its corner. Every figure of the earlier clean-clone runs came
+out the same. signoff's table labels the extracted rows "on the
 schematic", because their benches also hold the undrawn regulator, level
 shifters and kit standard cells. A figure marked "not met" is listed in
 signoff/pending.
@@ -46,6 +47,7 @@ signoff/pending.
 | flip_rate | 6% or less (mean) | 0% tt, 4.30% ss_cold, 2.73% ff_hot, 8 samples of 32 responses | extracted core |
 | added_flip | 2% or less | 0% tt, 0.39% ss_cold (one response of 256, within the numerical band), 0% ff_hot | extracted core |
 | added_flip_stretch | 1% or less | same figure | extracted core |
+| added_flip_expected (own row) | 0.5% or less (mean) | 0.026% tt, 0.050% ss_cold, 0.013% ff_hot, an upper estimate from the shift of every race | extracted core |
 | sigma (path difference) | no limit | 54.3 ps tt (64 samples), 77.6 ps ss_cold, 29.0 ps ff_hot (32) | schematic |
 | skew, all-zero and all-one | 0.25 sigma | 1.256 ps tt, 1.849 ps ss_cold, 0.809 ps ff_hot (0.023 to 0.028 sigma) | extracted core |
 | skew, odd stages (own goal) | 0.25 sigma | 0.043, 0.067, 0.027 ps (under 0.001 sigma) | extracted core |
@@ -54,11 +56,12 @@ signoff/pending.
 | arbiter_regeneration (own row) | 0.7 ns a decade | 0.20 tt, 0.35 ss_cold, 0.13 ff_hot | extracted arbiter |
 | arbiter_exclusive (own row) | 0 | 0 at every corner | extracted arbiter |
 | arbiter_offset (own row) | 4 ps sigma | 1.41 ps tt, 1.84 ps ss_cold, 1.23 ps ff_hot (16 samples) | extracted arbiter |
-| arbiter_tie (gr_arbiter.toml) | 3 ns or less | 0.47 ns tt, 0.94 ns ss_cold, 0.63 ns ff_hot | extracted arbiter alone |
+| arbiter_tie (gr_arbiter.toml) | 3 ns or less | 0.63 ns tt, 0.94 ns ss_cold, 0.47 ns ff_hot | extracted arbiter alone |
 | core_skew (gr_core.toml) | 0.25 sigma | 0.023 tt, 0.023 ss_cold, 0.028 ff_hot | extracted array alone |
 | supply_current | 180 uA or less | 59.3 uA and 58.7 uA, 2 samples | extracted core |
 | ldo_stability | 45 deg or more | 70.0 tt, 61.9 ss_cold, 79.6 ff_hot | schematic |
 | ldo_startup | 10 us or less | 0.81 tt, 0.91 ss_cold, 0.74 ff_hot | schematic |
+| vref_range_low and _high (stretch) | 0.988 V and 1.009 V | 0.986 to 0.988 V and 1.009 to 1.018 V over the corners, VREF for which VREG stays within 2% | schematic |
 | hd_inter | 42% to 58% | 55.4% and 52.9%, 6 instances a sample, 16 challenges | schematic |
 | core_area | no limit | 1543.5 um2 (163.0 um by 9.47 um) | layout |
 | reliability_numerics (own row) | 0.01 ps | not met: 0.30 ps tt, 0.45 ps ss_cold, 0.12 ps ff_hot | extracted core |
@@ -67,7 +70,7 @@ signoff/pending.
 | model_hd (stretch) | 48% to 52% | 48.63% to 49.07% at the three corners, 2 samples each | model from the extracted core |
 | model_prediction (own row) | 0.1 sigma | not met: 0.153 to 0.189 tt, 0.154 to 0.208 ss_cold, 0.150 to 0.155 ff_hot | model from the extracted core |
 | model_offset (own row) | 2.5 ps | 1.21 and 1.02 ps (signed mean -1.21, -1.02 ps over 4 arbiters) | extracted arbiter |
-| logic_in_circuit (own row) | 0 errors | 0 errors in both samples, 16 captures after a hold of 202 clocks | logic in Icarus, extracted core |
+| logic_in_circuit (own row) | 0 errors | 0 errors in both samples, 16 captures, first launch 200 clocks after the reset synchroniser | logic in Icarus, extracted core |
 | logic_bench | 0 failures | 0 over the full LFSR period of 65,535 challenges | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | logic_setup_slack | 0 ns or more | 34.11 ns, slow and fast corners, 5% derate | routed logic (stock flow) |
