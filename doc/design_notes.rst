@@ -615,10 +615,7 @@ shifts agree with the mean shifts that the reliability bench measures
 0.016 ps at ff_hot in the CI run), because its quiet and aggressed runs
 share their pacer and most of their numerical error. The expected rate
 of the CI row is therefore close to the aggressor's own, and 20 to 70
-times under the specification's 1% stretch row. A race's shift runs
-from 0.002 to 0.26 ps, so the flips it can cause are those of races
-within a quarter of a ps of the die's threshold, about one response in
-a thousand.
+times under the specification's 1% stretch row.
 
 6. Budgets of the plan
 ======================
