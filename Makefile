@@ -63,21 +63,31 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' own configurations are short and mostly serial (DRC,
-# LVS and extraction), so they run on one core each beside the whole
-# IP's run, and their logs follow its own.
-MAIN_CONFIG  := signoff/guess-race.toml
+# LVS and extraction). With cores to spare they run on one core each
+# beside the whole IP's run, and their logs follow its own. On two cores
+# they run after it, because sharing two cores among four runs cost
+# about 450 CPU-s more.
+MAIN_CONFIG   := signoff/guess-race.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+BESIDE        := $(shell [ $(JOBS) -gt 2 ] && echo yes)
 signoff: layout pex rtl
 	@mkdir -p build/logs; status=0; pids=""; \
-	for config in $(BLOCK_CONFIGS); do \
-	  signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & \
-	  pids="$$pids $$!"; \
-	done; \
+	if [ -n "$(BESIDE)" ]; then \
+	  for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	  done; \
+	fi; \
 	echo "== signoff run $(MAIN_CONFIG)"; \
 	signoff run $(MAIN_CONFIG) -j $(JOBS) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BLOCK_CONFIGS); do \
-	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  if [ -n "$(BESIDE)" ]; then \
+	    cat build/logs/$$(basename $$config .toml).log; \
+	  else \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	  fi; \
 	done; \
 	exit $$status
 
