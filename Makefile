@@ -65,8 +65,7 @@ pytest:
 # The drawn blocks' own configurations are short and mostly serial (DRC,
 # LVS and extraction). With cores to spare they run on one core each
 # beside the whole IP's run, and their logs follow its own. On two cores
-# they run after it, because sharing two cores among four runs cost
-# about 450 CPU-s more.
+# they run after it, so that no run has to share a core.
 MAIN_CONFIG   := signoff/guess-race.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 BESIDE        := $(shell [ $(JOBS) -gt 2 ] && echo yes)
