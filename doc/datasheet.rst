@@ -143,8 +143,10 @@ the reset state 0xACE1, so the challenges repeat after 65,535 responses.
 =============================
 
 The figures below come from the eight-core CI run of the configurations
-in signoff/ on a clean clone (commit "Design notes: the failures that
-the measurement repairs found"), with the fixed seeds that signoff sets. The netlist column says whether a figure comes
+in signoff/ on a clean clone (commit "Block configurations beside the
+whole IP's run only with cores to spare; the CPU budget missed on this
+machine stands in the pending list"), with the fixed seeds that signoff
+sets. The netlist column says whether a figure comes
 from the extracted layout of the core (gr_core and gr_arbiter extracted
 for capacitance, with gr_ldo, gr_rspup and the kit's standard cells at
 transistor level) or from the schematic. The corners are tt (1.8 V,

@@ -31,11 +31,12 @@ benches that hold it simulate its capacitance-only extraction. gr_ldo and
 gr_rspup are schematics with estimated wire loads. hd and path_mismatch
 run on the committed schematics, as the specification sets. Every figure
 below comes from the eight-core CI run of the configurations in signoff/
-on a clean clone (commit "Design notes: the failures that the
-measurement repairs found"), with the fixed seeds that signoff sets,
+on a clean clone (commit "Block configurations beside the whole IP's
+run only with cores to spare; the CPU budget missed on this machine
+stands in the pending list"), with the fixed seeds that signoff sets,
 unless its row names another run, and `make results` prints each of
-them with its corner. Every figure of the earlier clean-clone runs came
-out the same. signoff's table labels the extracted rows "on the
+them with its corner. Every row that the earlier clean-clone runs also
+measured gave the same figure. signoff's table labels the extracted rows "on the
 schematic", because their benches also hold the undrawn regulator, level
 shifters and kit standard cells. A figure marked "not met" is listed in
 signoff/pending.
