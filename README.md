@@ -153,12 +153,12 @@ earlier eight-core runs and what was tried.
 |---|---|
 | cells/ | One SPICE subcircuit a block. gr_core.spice is typed out by design/gen_core.py |
 | benches/ | ngspice decks, one a bench. benches/stimulus/ is typed out by guessrace/stimulus.py |
-| guessrace/ | Race records, Hamming distance, uniformity, flip rate and function errors, the command benches of the schematic, the model and the logic |
-| design/ | Device, stage and regulator sizing scripts, and the tables they write |
+| guessrace/ | Race records, Hamming distance, uniformity, flip rate, function errors and race shifts, the command benches of the schematic, the model and the logic, and the response table of `make main` |
+| design/ | Device, stage and regulator sizing scripts, the tables they write, and the configurations of the runs outside CI (crossings, shift split, inputs) |
 | signoff/ | Configuration, the locked limits and the list of open items |
 | layout/ | gdstk script of the core, its balance check, the finger join and the layout picture |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | model/ | Additive-delay model (numpy, scipy), run by the model bench or as `python3 -m model PARAMETERS.json` |
 | rtl/ | Challenge LFSR and response register (gr_seq.sv), and its Icarus testbenches in rtl/tb/ |
 | flow/ | Stock OpenROAD flow settings and SDC of the logic |
-| doc/ | Datasheet, its curves and their script, design review table, design notes and the layout picture |
+| doc/ | Datasheet, its curves and their script, the row figures by corner (results.py), design review table, design notes and the layout picture |
