@@ -140,107 +140,133 @@ error of a few ps can only move a race within a few ps of a tie.
 3. CPU time
 ===========
 
-The ledger below was measured in one `.ci/run` on a clean clone (commit
-"Reliability bench on a three-phase pacer at reltol 3e-4, a
-breakpoint-free aggressor and a reset per condition; logic flow on one
-thread") with an empty HOME, held to two of this machine's eight cores
-by taskset as a 2-core CI machine would run it, under /usr/bin/time.
-signoff ran two simulations at a time. The CPU of every ngspice process
-was read from /proc once a second during the run, by a script kept
-outside the repository, so a run's figure may be short by up to a
-second. A run is one sample at one corner. The model's runs are the
-sums of their ten decks.
+The final sources were measured in two `.ci/run`s on clean clones, each
+with an empty HOME and under /usr/bin/time. The first used all eight
+cores of this machine (commit "Block configurations beside the whole
+IP's run only with cores to spare; the CPU budget missed on this machine
+stands in the pending list"). The second was held to two cores by
+taskset, as a 2-core CI machine would run it (commit "README: files of
+the shift, the response table and the runs outside CI"). The commits
+between the two change only comments and documents, and the two runs
+wrote the same values.csv for every configuration. signoff ran eight
+simulations at a time in the first and two in the second. The CPU of
+every process under the clone was read from /proc once a second by a
+script kept outside the repository, so a process's figure may be short
+by up to a second, and processes that ended within a second are missed.
+A run is one sample at one corner. The model's runs are the sums of
+their ten decks, and hd's of its two.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU
-     - Longest run
+     - CPU, eight cores
+     - CPU, two cores
+     - Longest run, eight and two cores
    * - reliability
      - 8 at each corner
-     - 5,403 s (tt 1,338, ss_cold 1,898, ff_hot 2,168)
-     - 292 s (ff_hot)
+     - 7,390 s (tt 2,052, ss_cold 2,808, ff_hot 2,530)
+     - 6,606 s (tt 1,830, ss_cold 2,314, ff_hot 2,462)
+     - 371 s (ss_cold), 330 s (ff_hot)
    * - model
      - 2 at each corner
-     - 967 s
-     - 44 s a deck
+     - 1,289 s
+     - 1,074 s
+     - 284 s, 225 s (ss_cold)
    * - hd
-     - 2 at tt, two decks each
-     - 835 s
-     - 219 s a deck
+     - 2 at tt
+     - 987 s
+     - 658 s
+     - 544 s, 341 s
    * - path_mismatch
      - 64 at tt, 32 at each extreme
-     - 709 s
-     - 8 s
-   * - arbiter_offset
-     - 16 at each corner
-     - 562 s
-     - 13 s
+     - 876 s
+     - 832 s
+     - 12 s, 10 s
    * - function
      - 2 at each corner
-     - 443 s
-     - 91 s (ss_cold)
+     - 740 s
+     - 599 s
+     - 149 s, 123 s (ss_cold)
+   * - arbiter_offset
+     - 16 at each corner
+     - 705 s
+     - 683 s
+     - 17 s, 16 s
    * - sequence
      - 2 at tt
-     - 289 s
-     - 145 s
+     - 434 s
+     - 383 s
+     - 221 s, 193 s
    * - current
      - 2 at tt
-     - 105 s
-     - 56 s
-   * - path_skew
-     - 3
-     - 94 s
-     - 33 s
+     - 135 s
+     - 110 s
+     - 74 s, 56 s
    * - gr_core.toml core_skew
      - 3
-     - 82 s
-     - 29 s
-   * - arbiter, ldo_loop, ldo_startup, arbiter_tie
+     - 134 s
+     - 107 s
+     - 46 s, 38 s
+   * - path_skew
+     - 3
+     - 128 s
+     - 107 s
+     - 48 s, 38 s
+   * - arbiter, ldo_loop, ldo_startup, ldo_reference, arbiter_tie
      - 3 each
-     - 68 s
-     - 12 s
-   * - faults (qb_load, qb_load_model, ota_swap, core_open, lfsr_tap)
-     - 3, 2, 3, LVS and 1
-     - 307 s
-     - 32 s a deck (qb_load_model)
-   * - logic_flow, logic_tb, DRC, LVS, extraction, pytest, scripts
-     - 
-     - about 345 s (the rest of the total)
-     - 
+     - 125 s
+     - 119 s
+     - 15 s, 15 s
+   * - faults (qb_load_model, qb_load, ota_swap, core_open, lfsr_tap)
+     - 2, 3, 3, LVS and 1
+     - 451 s
+     - 414 s
+     - 56 s, 49 s a deck (qb_load_model)
+   * - logic_flow, logic_tb, DRC, LVS, extraction, pytest, packages
+     -
+     - 401 s (the rest of the total)
+     - 357 s (the rest of the total)
+     -
 
-The whole run took 10,097 s of user and 112 s of system CPU, 10,208 s in
-all, and 1 h 28 min 9 s of wall time, with exit 0 and SIGNOFF OPEN. It
-is within the budget of 13,000 CPU-s and the 120 minutes of a 2-core CI
-machine. Its values.csv differs from that of the earlier runs only in
-the reliability rows.
+On eight cores the run took 31 min 47 s and 13,795 s of CPU (13,659 s
+user, 136 s system). On two cores it took 1 h 43 min 46 s and 12,049 s
+(11,933 s user, 116 s system), within the budget of 13,000 CPU-s and
+the 120 minutes of a 2-core CI machine. Both exited 0 with SIGNOFF OPEN
+for guess-race, listing reliability_numerics and model_prediction, and
+SIGNOFF PASS for gr_core and gr_arbiter. The 30-minute aim on eight
+cores is missed by 1 min 47 s. The reliability bench is the long pole
+there, because its 24 runs of 4 to 6 minutes start in the first minutes
+and end about 22 minutes in, and the benches that start after them
+fill the last ten.
 
-The earlier clean-clone runs used all eight cores and the first
-reliability deck. They took 17,949 s (42 min 1 s) and 16,612 s (39 min
-3 s), of which the reliability bench took 12,151 s and 11,203 s. Part of
-the drop comes from the deck and part from running two simulations at a
-time, because on this machine a run's CPU grows with the number of runs
-beside it. The same reliability deck at tt took 120 s beside one other
-run, 132 s beside two and 144 s beside five to seven. Run side by side
-at ss_cold sample 1, the committed deck took 224 s and the first deck
-351 s, 36% less. The eight ss_cold samples of the committed deck took
-3,026 s when run together (`signoff sim signoff/guess-race.toml
-reliability --corner ss_cold -j 8`), against 3,997 s for the first deck
-in the second eight-core CI run and 1,898 s in this one. A whole
-eight-core run of the committed sources was not made.
+A run's CPU grows with the number of runs beside it on this machine, so
+the same benches took 13% less on two cores (hd 33% less, reliability
+11%). The machine's own speed also varied. The first two-core run of
+these sources, before the block configurations were held back on two
+cores (commit "Pending: the numerics row's record names the shift split
+run"), took 14,747 s and 2 h 6 min 40 s, over both limits. On that day a
+reliability run at tt sample 1 took 268 s alone, against 167 s in the
+ledger of commit "Record the second two-core clean-clone CI run" and
+225 s in the two-core run above. Run side by side, the reliability deck
+of that earlier commit and the final one took 545 s and 537 s at tt, so
+the shift work added no cost to the bench. The budget therefore holds
+with a margin of 7% at this machine's speed on the day of the final run,
+and would not at its slowest measured speed.
 
-A second two-core clean-clone run, after the swing check of item 6 below
-(commit "Reliability post checks that the aggressor swings VDDA and the
-quiet condition does not"), gave the same values.csv with exit 0 and
-SIGNOFF OPEN, in 1 h 27 min 57 s and 10,220 s of CPU (10,108 s user,
-112 s system). Its reliability bench took 5,484 s, with the longest run
-289 s (ff_hot sample 4), and every aggressed sample printed a
-vdda_swing_mv of 50.0 mV.
+The earlier ledgers of this section gave 10,208 s and 10,220 s on two
+cores (commits "Reliability bench on a three-phase pacer at reltol 3e-4,
+a breakpoint-free aggressor and a reset per condition; logic flow on one
+thread" and "Record the second two-core clean-clone CI run"). The
+eight-core runs before the shift work took 17,949 s and 16,612 s with
+the first reliability deck, and 17,009 s (48 min 48 s) with the
+three-phase pacer deck and the block configurations run after the
+whole IP's.
 
-These were tried on the reliability bench, which held two thirds of the
-total in the eight-core runs, each with the same samples and responses.
+These were tried to cut the CPU, most of them on the reliability bench,
+which held two thirds of the total in the first eight-core runs, each
+with the same samples and responses.
 
 1. A response period of 65.8 ns in place of 100 ns, with LAUNCH high for
    10 ns and the challenge changed 15 ns after each launch. The period is
@@ -360,6 +386,18 @@ total in the eight-core runs, each with the same samples and responses.
    the extraction. It brought KLU's Newton iterations back to the
    schematic's, but drops the coupling between the two racing paths
    (0.63 fF between t0 and b0).
+10. The block configurations (gr_core.toml and gr_arbiter.toml) run
+    beside the whole IP's, one core each, when make has more than two
+    jobs, and after it on two cores (Makefile). Kept.
+11. The sequence bench's row leads the own rows of guess-race.toml,
+    because signoff starts benches in the order of their first rows,
+    the included ones first, and the bench had started last. Kept.
+12. The time points of the quiet condition at tt sample 1 were counted
+    (19,194). 78% lie inside the pacer windows, with a median step of
+    9.5 ps, 9% in the reset after LAUNCH falls, 4% at the challenge
+    change and 7% in the idle time at the 1 ns step cap. Not changed,
+    because the windows hold the steps that the numerics row is decided
+    by, and the rest is a fifth of the points.
 
 4. Design failures
 ==================

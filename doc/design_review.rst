@@ -439,10 +439,13 @@ work, which stands in signoff/pending until it is built.
      - CI took 48 min 48 s and 17,009 CPU-s on eight cores against
        10,220 CPU-s on two, and the 30-minute aim was not met.
      - Minor
-     - The drawn blocks' configurations run beside the whole IP's, the
-       sequence bench's row leads the own rows so that the bench no
-       longer starts last, and the ledger gives both machine
-       configurations.
+     - The drawn blocks' configurations run beside the whole IP's when
+       there are cores to spare, the sequence bench's row leads the own
+       rows so that the bench no longer starts last, and the ledger gives
+       both machine configurations: 31 min 47 s and 13,795 CPU-s on
+       eight cores, 1 h 43 min 46 s and 12,049 CPU-s on two. The
+       30-minute aim is missed by 1 min 47 s, because the reliability
+       bench's 24 runs end 22 minutes in on eight cores.
      - doc/design_notes.rst, section 3
    * - D10
      - README's arbiter_tie row swapped tt and ff_hot, gr_core.toml

@@ -139,13 +139,18 @@ VREF and IBIAS conditions of the datasheet's section 10.
 
 ## 3. Simulation cost
 
-`.ci/run` on a clean clone (commit "Reliability post checks that the
-aggressor swings VDDA and the quiet condition does not"), with an empty
-HOME and held to two of this machine's cores as a 2-core CI machine
-would run it, took 1 h 27 min 57 s and 10,220 s of CPU, within the
-budget of 13,000 CPU-s. Half of it is the reliability bench (5,484 s).
-doc/design_notes.rst, section 3, gives each bench's measured time, the
-earlier eight-core runs and what was tried.
+`.ci/run` on a clean clone with an empty HOME took 31 min 47 s and
+13,795 s of CPU on this machine's eight cores (commit "Block
+configurations beside the whole IP's run only with cores to spare; the
+CPU budget missed on this machine stands in the pending list"), and
+1 h 43 min 46 s and 12,049 s of CPU when held to two cores as a 2-core
+CI machine would run it (commit "README: files of the shift, the
+response table and the runs outside CI"). That is within the budget of
+13,000 CPU-s, with a margin that this machine's speed has exceeded on
+slower days. The reliability bench is the longest, 6,606 CPU-s on two
+cores, and its longest run took 371 s (ss_cold, eight cores).
+doc/design_notes.rst, section 3, gives each bench's time in both runs,
+the earlier runs and what was tried.
 
 ## 4. Files
 
