@@ -113,7 +113,8 @@ target exits non-zero when a row is missed or a record is missing or
 garbled.
 
 The tests, which CI runs (pytest, then `signoff run` on each configuration
-in signoff/, the drawn blocks' own beside the whole IP's):
+in signoff/, the drawn blocks' own beside the whole IP's when there
+are cores to spare):
 
     make test
 
