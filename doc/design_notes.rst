@@ -247,11 +247,13 @@ the same benches took 13% less on two cores (hd 33% less, reliability
 these sources, before the block configurations were held back on two
 cores (commit "Pending: the numerics row's record names the shift split
 run"), took 14,747 s and 2 h 6 min 40 s, over both limits. On that day a
-reliability run at tt sample 1 took 268 s alone, against 167 s in the
-ledger of commit "Record the second two-core clean-clone CI run" and
-225 s in the two-core run above. Run side by side, the reliability deck
-of that earlier commit and the final one took 545 s and 537 s at tt, so
-the shift work added no cost to the bench. The budget therefore holds
+reliability run at tt sample 1 took 268 s alone, against a mean of
+167 s a tt run in the first two-core ledger (commit "Reliability bench
+on a three-phase pacer at reltol 3e-4, a breakpoint-free aggressor and
+a reset per condition; logic flow on one thread") and 225 s in the
+two-core run above. Run side by side, the reliability deck of commit
+"Record the second two-core clean-clone CI run" and the final one took
+545 s and 537 s at tt, so the shift work added no cost to the bench. The budget therefore holds
 with a margin of 7% at this machine's speed on the day of the final run,
 and would not at its slowest measured speed.
 
