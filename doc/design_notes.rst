@@ -235,8 +235,12 @@ user, 136 s system). On two cores it took 1 h 43 min 46 s and 12,049 s
 (11,933 s user, 116 s system), within the budget of 13,000 CPU-s and
 the 120 minutes of a 2-core CI machine. Both exited 0 with SIGNOFF OPEN
 for guess-race, listing reliability_numerics and model_prediction, and
-SIGNOFF PASS for gr_core and gr_arbiter. The 30-minute aim on eight
-cores is missed by 1 min 47 s. The reliability bench is the long pole
+SIGNOFF PASS for gr_core and gr_arbiter. A third clean-clone run on
+all eight cores, of commit "Design notes: the CPU ledger's control
+figures name the runs they come from" (documents changed only), took
+26 min 37 s and 11,696 s of CPU (11,578 s user, 117 s system), with exit
+0 and the same values.csv, so the 30-minute aim on eight cores was met
+in that run and missed by 1 min 47 s in the first. The reliability bench is the long pole
 there, because its 24 runs of 4 to 6 minutes start in the first minutes
 and end about 22 minutes in, and the benches that start after them
 fill the last ten.

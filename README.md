@@ -148,7 +148,10 @@ CPU budget missed on this machine stands in the pending list"), and
 CI machine would run it (commit "README: files of the shift, the
 response table and the runs outside CI"). That is within the budget of
 13,000 CPU-s, with a margin that this machine's speed has exceeded on
-slower days. The reliability bench is the longest, 6,606 CPU-s on two
+slower days. A later eight-core run of the same sources (commit
+"Design notes: the CPU ledger's control figures name the runs they come
+from") took 26 min 37 s and 11,696 s of CPU. The reliability bench is
+the longest, 6,606 CPU-s on two
 cores, and its longest run took 371 s (ss_cold, eight cores).
 doc/design_notes.rst, section 3, gives each bench's time in both runs,
 the earlier runs and what was tried.
