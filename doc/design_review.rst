@@ -445,9 +445,9 @@ work, which stands in signoff/pending until it is built.
        both machine configurations: 31 min 47 s and 13,795 CPU-s on
        eight cores, 1 h 43 min 46 s and 12,049 CPU-s on two, and a
        later eight-core run of the same sources 26 min 37 s. The
-       30-minute aim holds only with margin to spare on this machine's
-       faster days, because the reliability bench's 24 runs end 22
-       minutes into the first eight-core run.
+       30-minute aim was met in the later run and missed by 1 min 47 s
+       in the first, where the reliability bench's 24 runs ended 22
+       minutes in.
      - doc/design_notes.rst, section 3
    * - D10
      - README's arbiter_tie row swapped tt and ff_hot, gr_core.toml
